@@ -1,0 +1,62 @@
+"""python -m suhold check|strike|qcrit|char|block ..."""
+import argparse
+import sys
+
+from .kit import SuholdError
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m suhold", description="Suhold cell drivers")
+    sub = ap.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("check", help="DRC, abutment, LVS, extraction, simulation and XOR of cells")
+    p.add_argument("cells", nargs="+", help="cell names, or all")
+
+    p = sub.add_parser("strike", help="inject a double-exponential current pulse on a node")
+    p.add_argument("cell")
+    p.add_argument("--node", required=True, help="net name of the hand CDL")
+    p.add_argument("--state", default="hold", choices=["hold"], help="the cell state struck")
+    p.add_argument("--q", default="20f", help="collected charge, e.g. 20f (coulomb)")
+    p.add_argument("--tr", default="5p", help="pulse rise time constant")
+    p.add_argument("--tf", default="50p", help="pulse fall time constant")
+    p.add_argument("--corner", default="typ")
+    p.add_argument("--data", type=int, choices=[0, 1], default=None,
+                   help="value held (default: both)")
+
+    p = sub.add_parser("qcrit", help="critical charge of every internal node in hold")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="typ")
+    p.add_argument("--tr", default="5p")
+    p.add_argument("--tf", default="50p")
+
+    p = sub.add_parser("char", help="characterise: Liberty, Verilog specify, datasheet")
+    p.add_argument("--corner", default="typ")
+    p.add_argument("--cells", nargs="*", default=None)
+
+    p = sub.add_parser("block", help="the routed block: flow, DRC, LVS, STA, gate-level simulation")
+
+    args = ap.parse_args(argv)
+    try:
+        if args.command == "check":
+            from .check import check_cells
+            return 0 if check_cells(args.cells) else 1
+        if args.command == "strike":
+            from .strike import strike_command
+            return strike_command(args)
+        if args.command == "qcrit":
+            from .strike import qcrit_command
+            return qcrit_command(args)
+        if args.command == "char":
+            from .char import char_command
+            return char_command(args)
+        if args.command == "block":
+            from .block import block_command
+            return block_command(args)
+    except SuholdError as e:
+        print(f"suhold {args.command}: error: {e}", file=sys.stderr)
+        return 1
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
