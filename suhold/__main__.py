@@ -33,6 +33,9 @@ def main(argv=None):
     p.add_argument("--corner", default="typ")
     p.add_argument("--cells", nargs="*", default=None)
 
+    p = sub.add_parser("lef", help="write views/lef/<cell>.lef from each cell's layout")
+    p.add_argument("cells", nargs="*", default=["all"])
+
     p = sub.add_parser("block", help="the routed block: flow, DRC, LVS, STA, gate-level simulation")
 
     args = ap.parse_args(argv)
@@ -40,6 +43,9 @@ def main(argv=None):
         if args.command == "check":
             from .check import check_cells
             return 0 if check_cells(args.cells) else 1
+        if args.command == "lef":
+            from .lef import lef_command
+            return lef_command(args)
         if args.command == "strike":
             from .strike import strike_command
             return strike_command(args)
