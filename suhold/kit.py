@@ -43,7 +43,7 @@ def fresh_dir(path: Path) -> Path:
     if path.exists():
         shutil.rmtree(path)
     path.mkdir(parents=True)
-    return path
+    return path.resolve()
 
 
 def tool_env(run_dir: Path) -> dict:

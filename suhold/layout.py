@@ -1,4 +1,5 @@
 """Drawing cells: runs the KLayout Ruby macro macros/su_cell.rb."""
+import os
 import shutil
 from pathlib import Path
 
@@ -15,7 +16,7 @@ def klayout() -> str:
 def build_gds(name: str, out: Path = None) -> Path:
     """Draws one cell (or 'all') into out, by default build/cells/<name>.gds."""
     out = Path(out or BUILD / "cells" / f"{name}.gds")
-    run_dir = fresh_dir(BUILD / "runs" / f"draw_{name}")
+    run_dir = fresh_dir(BUILD / "runs" / f"draw_{name}_{os.getpid()}")
     proc = run([klayout(), "-b", "-r", ROOT / "macros" / "su_cell.rb", "-rd", f"cell={name}",
                 "-rd", f"out={out.resolve()}"], run_dir, "draw.log", check=False)
     if proc.returncode != 0:

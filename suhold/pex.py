@@ -1,5 +1,6 @@
 """Magic extraction with parasitic capacitance, and the mapping of the extracted nets to the
 names of the hand CDL (by matching devices, since Magic names inner nets by position)."""
+import os
 import re
 import shutil
 from pathlib import Path
@@ -24,7 +25,7 @@ quit -noprompt
 
 def extract(cell: Cell, gds: Path, run_dir: Path = None) -> Path:
     """Extracts the cell with Magic; returns the SPICE file (X cards and C cards)."""
-    run_dir = fresh_dir(run_dir or BUILD / "runs" / f"pex_{cell.name}")
+    run_dir = fresh_dir(run_dir or BUILD / "runs" / f"pex_{cell.name}_{os.getpid()}")
     out = run_dir / f"{cell.name}_pex.spice"
     (run_dir / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell.name, out=out.name))
     magic = shutil.which("magic") or "magic"

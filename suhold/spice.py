@@ -46,12 +46,7 @@ class Dut:
 
 def dut(cell: Cell, view: str = "pex") -> Dut:
     if view == "cdl":
-        sub = cell.subckt
-        lines = [f".subckt {cell.name} {' '.join(sub.pins)}"]
-        for d in sub.devices:
-            lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:g}u l={d.l:g}u")
-        lines.append(".ends")
-        return Dut(cell, view, "\n".join(lines) + "\n", list(sub.pins))
+        return subckt_dut(cell, cell.subckt, view)
     if view != "pex":
         raise SuholdError(f"unknown netlist view '{view}' (pex or cdl)")
     from .layout import build_gds
@@ -65,6 +60,16 @@ def dut(cell: Cell, view: str = "pex") -> Dut:
     ports = [to_cdl.get(p, p) for p in extracted.pins]
     body = text[text.lower().index(".subckt"):]
     return Dut(cell, view, body, ports)
+
+
+def subckt_dut(cell: Cell, sub, view: str) -> Dut:
+    """A parsed CDL subcircuit as a Dut: its M cards become X cards of the kit's device
+    subcircuits (shared by the hand CDL and the kit's reference cells)."""
+    lines = [f".subckt {sub.name} {' '.join(sub.pins)}"]
+    for d in sub.devices:
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:g}u l={d.l:g}u")
+    lines.append(".ends")
+    return Dut(cell, view, "\n".join(lines) + "\n", list(sub.pins))
 
 
 def deck(c: Corner, dut_: Dut, body: str, control: str) -> str:

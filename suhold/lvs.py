@@ -1,0 +1,44 @@
+"""LVS with the kit's KLayout deck. run_lvs.py exits 0 even on a mismatch, so the verdict is
+read from its .lvsdb: every circuit, net, device and pin pair of the cross-reference must match."""
+from pathlib import Path
+
+import klayout.db as db
+
+from .kit import SuholdError, fresh_dir, kit_path, python_exe, run
+
+
+def kit_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> list:
+    """Runs the kit's LVS (deep mode); returns the mismatches found (empty when clean)."""
+    run_dir = fresh_dir(run_dir)
+    deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    run([python_exe(), deck, f"--layout={Path(gds).resolve()}", f"--netlist={Path(netlist).resolve()}",
+         f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"], run_dir, "run_lvs.log", check=False)
+    lvsdb = run_dir / f"{Path(gds).stem}.lvsdb"
+    if not lvsdb.exists():
+        raise SuholdError(f"run_lvs.py wrote no {lvsdb.name} for {topcell} (see {run_dir}/run_lvs.log)")
+    return lvsdb_mismatches(lvsdb)
+
+
+def lvsdb_mismatches(lvsdb: Path) -> list:
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    if xref is None:
+        return ["no cross-reference in the LVS database"]
+    bad = []
+    ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    circuits = list(xref.each_circuit_pair())
+    if not circuits:
+        bad.append("no circuits compared")
+    for cp in circuits:
+        name = (cp.first() or cp.second()).name
+        if cp.status() not in ok:
+            bad.append(f"circuit {name}: {cp.status()}")
+        for kind, pairs in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                            ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
+            for p in pairs:
+                if p.status() not in ok:
+                    a, b = p.first(), p.second()
+                    what = (a.expanded_name() if a else None) or (b.expanded_name() if b else "?")
+                    bad.append(f"{name}: {kind} {what} {p.status()}")
+    return bad

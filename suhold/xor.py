@@ -1,0 +1,52 @@
+"""The XOR of Activ, GatPoly and Metal1 between a cell of ours and every kit cell, in each of
+the four orientations of a row: a cell of ours must equal none of them."""
+from pathlib import Path
+
+import klayout.db as db
+
+from .kit import SuholdError, stdcell
+
+XOR_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+BOUNDARY = (189, 4)
+ORIENTATIONS = (db.Trans.R0, db.Trans.M0, db.Trans.M90, db.Trans.R180)
+
+
+def _normalised_layers(layout, cell, rot):
+    """The cell's XOR layers, turned and moved so that its boundary starts at the origin."""
+    regions = {}
+    for name, (ln, dt) in XOR_LAYERS.items():
+        li = layout.find_layer(ln, dt)
+        regions[name] = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+    bli = layout.find_layer(*BOUNDARY)
+    box = cell.bbox_per_layer(bli) if bli is not None else cell.bbox()
+    t = db.Trans(rot, db.Vector(0, 0))
+    moved = box.transformed(t)
+    t = db.Trans(db.Vector(-moved.left, -moved.bottom)) * t
+    return {n: r.transformed(t).merged() for n, r in regions.items()}
+
+
+def equal_kit_cells(gds: Path, cell_name: str) -> list:
+    """Kit cells (with orientation) whose Activ, GatPoly and Metal1 all XOR to nothing against ours."""
+    ours_layout = db.Layout()
+    ours_layout.read(str(gds))
+    ours = ours_layout.cell(cell_name)
+    if ours is None:
+        raise SuholdError(f"{gds} has no cell {cell_name}")
+    mine = _normalised_layers(ours_layout, ours, db.Trans.R0)
+    kit = db.Layout()
+    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    equal = []
+    for cell in kit.each_cell():
+        if cell.is_empty():
+            continue
+        for rot in ORIENTATIONS:
+            theirs = _normalised_layers(kit, cell, rot)
+            if all((mine[n] ^ theirs[n]).is_empty() for n in XOR_LAYERS):
+                equal.append(f"{cell.name} ({db.Trans(rot, db.Vector(0, 0)).to_s()})")
+    return equal
+
+
+def kit_cell_count() -> int:
+    kit = db.Layout()
+    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    return sum(1 for c in kit.each_cell() if not c.is_empty())
