@@ -47,19 +47,24 @@ class Bench:
     def run_dir(self, name):
         return spice.runs_dir(self.tag, self.corner.name, f"{self.dut.cell.name}_{name}")
 
-    def body(self, d_wave, g_wave, load_pf, extra=""):
-        return (f"vvdd VDD 0 dc {self.corner.vdd}\nvvss VSS 0 dc 0\n"
-                f"vd {self.data} 0 {d_wave}\nvg {self.enable} 0 {g_wave}\n"
+    def body(self, d_src, g_src, load_pf, extra=""):
+        """The bench around the DUT; d_src and g_src from source() (names vd and vg)."""
+        return (f"vvdd VDD 0 dc {self.corner.vdd}\nvvss VSS 0 dc 0\n{d_src}\n{g_src}\n"
                 f"cl {self.output} 0 {load_pf:.6g}p\n{extra}{self.dut.instance()}\n")
 
 
-def pwl(v0, edges, ramp_ns, vdd):
-    """A PWL source from level v0 (0/1) through edges [(mid time ns, new level), ...]."""
-    pts, level = [(0.0, v0)], v0
+def source(name, node, v0, edges=(), ramp_ns=0.0, vdd=1.0):
+    """Input `node` from level v0 (0/1) through linear ramps [(mid time ns, new level), ...],
+    measured by the 0 V source v<name>. A B source of time has no breakpoints: PWL
+    breakpoints stop ngspice 45 with 'timestep too small' at some tmax values."""
+    if not edges:
+        return f"v{name} {node} 0 dc {v0 * vdd:.6g}"
+    expr, level = f"{v0 * vdd:.6g}", v0
     for t, new in edges:
-        pts += [(t - ramp_ns / 2, level), (t + ramp_ns / 2, new)]
+        expr += (f" + {(new - level) * vdd:.6g}*min(max((time-{t - ramp_ns / 2:.6g}e-9)"
+                 f"/{ramp_ns:.6g}e-9,0),1)")
         level = new
-    return "pwl(" + " ".join(f"{t:.6g}n {lv * vdd:.6g}" for t, lv in pts) + ")"
+    return f"b{name} {node}_src 0 V={expr}\nv{name} {node} {node}_src dc 0"
 
 
 def _crossing(t, v, level, t0, t1, rising):
@@ -86,7 +91,7 @@ def timing_run(b: Bench, slew, load, name):
     times = [(k + 0.5) * period for k in range(len(SEQUENCE))]
     d_edges = [(t, lv) for t, (p, lv, _) in zip(times, SEQUENCE) if p == "D"]
     g_edges = [(t, lv) for t, (p, lv, _) in zip(times, SEQUENCE) if p == "G"]
-    body = b.body(pwl(0, d_edges, ramp, vdd), pwl(1, g_edges, ramp, vdd), load)
+    body = b.body(source("d", b.data, 0, d_edges, ramp, vdd), source("g", b.enable, 1, g_edges, ramp, vdd), load)
     w = spice.transient(b.corner, b.dut, body, len(SEQUENCE) * period * 1e-9, TMAX_TIMING,
                         [f"v({b.output})", "i(vd)", "i(vg)"], b.run_dir(name))
     t, q = w["time"] * 1e9, w[f"v({b.output})"]
@@ -94,14 +99,14 @@ def timing_run(b: Bench, slew, load, name):
     for tk, (pin, lv, arc) in zip(times, SEQUENCE):
         lo, hi = tk - ramp / 2, tk + period / 2
         if arc:
-            c = [_crossing(t, q, f * vdd, lo, hi, lv == 1) for f in (0.5, 0.2, 0.8)]
+            c = [_crossing(t, q, f * vdd, lo, hi, arc.endswith("rise")) for f in (0.5, 0.2, 0.8)]
             if None in c:
                 raise SuholdError(f"{b.dut.cell.name}: Q did not switch on {arc} in {b.run_dir(name)}")
             out[arc] = (c[0] - tk, abs(c[2] - c[1]))
         i = w["i(vd)" if pin == "D" else "i(vg)"]
         sel = (t >= tk - period / 2) & (t <= hi)
         # the source delivers the charge: its current is negative while the pin rises
-        charge.setdefault((pin, lv), []).append(abs(np.trapz(i[sel], t[sel] * 1e-9)))
+        charge.setdefault((pin, lv), []).append(abs(np.trapezoid(i[sel], t[sel] * 1e-9)))
     names = {"D": b.data, "G": b.enable}
     out["caps"] = {(names[pin], lv): float(np.mean(qs)) / vdd * 1e12 for (pin, lv), qs in charge.items()}
     return out
@@ -131,7 +136,7 @@ def leakage(b: Bench, state, s_level=None):
         extra = f".nodeset v({b.output})={qv * vdd}\n"
     if b.storage:
         probes.append(f"v(xdut.{b.storage})")
-    body = b.body(f"dc {d * vdd}", f"dc {g * vdd}", POINT_LOAD, extra)
+    body = b.body(source("d", b.data, d, vdd=vdd), source("g", b.enable, g, vdd=vdd), POINT_LOAD, extra)
     r = _op(b, body, f"leak_{d}{g}{qv}", probes)
     if abs(r[f"v({b.output})"] - qv * vdd) > 0.1 * vdd:
         raise SuholdError(f"{b.dut.cell.name}: state D={d} GATE={g} Q={qv} does not hold at {b.corner.name}")
@@ -160,7 +165,8 @@ def trial(b: Bench, kind, new, u, d_slew, g_slew, name):
     vdd, rd, rg = b.corner.vdd, d_slew / 0.6, g_slew / 0.6
     tg = 2.0                                 # ns: room for the earliest D edge of WINDOW
     tstop = tg + max(u, 0) + rd / 2 + rg / 2 + 1.5
-    body = b.body(pwl(1 - new, [(tg + u, new)], rd, vdd), pwl(1, [(tg, 0)], rg, vdd), CON_LOAD)
+    body = b.body(source("d", b.data, 1 - new, [(tg + u, new)], rd, vdd),
+                  source("g", b.enable, 1, [(tg, 0)], rg, vdd), CON_LOAD)
     probes = [f"v({b.output})"] + ([f"v(xdut.{b.storage})"] if b.storage else [])
     w = spice.transient(b.corner, b.dut, body, tstop * 1e-9, TMAX_TRIAL, probes, b.run_dir(name))
     want = new if kind == "setup" else 1 - new

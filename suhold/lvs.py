@@ -1,10 +1,14 @@
 """LVS with the kit's KLayout deck. run_lvs.py exits 0 even on a mismatch, so the verdict is
-read from its .lvsdb: every circuit, net, device and pin pair of the cross-reference must match."""
+read from its report line and its .lvsdb: every circuit, net, device and pin pair of the
+cross-reference must match, and each pin pair must carry the same name (the comparer pairs
+pins by topology, so swapped labels still pair up)."""
 from pathlib import Path
 
 import klayout.db as db
 
 from .kit import SuholdError, fresh_dir, kit_path, python_exe, run
+
+PASS_LINE = "Comparison mode: PASS (netlists match)"
 
 
 def kit_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> list:
@@ -13,10 +17,11 @@ def kit_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> list:
     deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     run([python_exe(), deck, f"--layout={Path(gds).resolve()}", f"--netlist={Path(netlist).resolve()}",
          f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"], run_dir, "run_lvs.log", check=False)
+    verdict = [] if PASS_LINE in (run_dir / "run_lvs.log").read_text() else [f"run_lvs.py did not report '{PASS_LINE}'"]
     lvsdb = run_dir / f"{Path(gds).stem}.lvsdb"
     if not lvsdb.exists():
         raise SuholdError(f"run_lvs.py wrote no {lvsdb.name} for {topcell} (see {run_dir}/run_lvs.log)")
-    return lvsdb_mismatches(lvsdb)
+    return verdict + lvsdb_mismatches(lvsdb)
 
 
 def lvsdb_mismatches(lvsdb: Path) -> list:
@@ -41,4 +46,8 @@ def lvsdb_mismatches(lvsdb: Path) -> list:
                     a, b = p.first(), p.second()
                     what = (a.expanded_name() if a else None) or (b.expanded_name() if b else "?")
                     bad.append(f"{name}: {kind} {what} {p.status()}")
+        for p in xref.each_pin_pair(cp):
+            a, b = p.first(), p.second()
+            if a and b and a.expanded_name().upper() != b.expanded_name().upper():
+                bad.append(f"{name}: layout pin {a.expanded_name()} pairs with schematic pin {b.expanded_name()}")
     return bad

@@ -1,0 +1,150 @@
+"""reports/datasheet.md: each cell beside the kit's reference cell, from the project's Liberty
+files, the kit reference figures of the same bench (build/char, written by char) and the kit's
+own Liberty; plus the figures other drivers leave in reports/ (critical charge, retention,
+block), or 'not yet run'."""
+import csv
+import json
+
+from . import liberty, spice
+from .cells import all_cells
+from .char import CON_SLEWS, POINT_LOAD, POINT_SLEW, REF_DIR, lib_path
+from .kit import ROOT, replace_file, stdcell
+
+DATASHEET = ROOT / "reports" / "datasheet.md"
+REPORTS = ROOT / "reports"
+# The KIT-NOTES reference table: CK-Q rise/fall (ps) of the kit netlist at 10 fF, 96.6 ps.
+KIT_NOTES_CKQ = {"sg13g2_dlhq_1": {"typ": (204, 207), "slow": (304, 312)}}
+NOT_RUN = "not yet run"
+
+
+def kit_lib(corner):
+    name = f"sg13g2_stdcell_{corner.name}_{corner.vdd:.2f}V_{corner.temp:g}C".replace(".", "p", 1)
+    return liberty.read(stdcell("lib", f"{name}.lib"))
+
+
+def _arc(cell_group, related, kind, x1, x2):
+    pin = [p for p in cell_group.all("pin") if p.get("direction") == "output"][0]
+    t = [t for t in pin.all("timing") if t.get("related_pin") == related][0]
+    return liberty.interpolate(t.one(kind).table(), x1, x2)
+
+
+def _constraint(cell_group, data, enable, ttype, kind):
+    pin = cell_group.one("pin", data)
+    t = [t for t in pin.all("timing") if t.get("related_pin") == enable and t.get("timing_type") == ttype][0]
+    return liberty.interpolate(t.one(kind).table(), POINT_SLEW, POINT_SLEW)
+
+
+def lib_figures(lib, name, meta):
+    """Datasheet figures (ps, pW, fF, um2) of one cell in a Liberty file, at the datasheet
+    point (interpolated in the kit's tables, an index point of ours)."""
+    c = lib.one("cell", name)
+    d, g = meta["data"], meta["enable"]
+    f = {"area": float(c.get("area")), "leakage": float(c.get("cell_leakage_power"))}
+    for rel, arc in ((g, "G"), (d, "D")):
+        for edge in ("rise", "fall"):
+            f[f"{arc}_{edge}"] = 1e3 * _arc(c, rel, f"cell_{edge}", POINT_SLEW, POINT_LOAD)
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            f[f"{kind}_{edge}"] = 1e3 * _constraint(c, d, g, f"{kind}_falling", f"{edge}_constraint")
+    for pin in (d, g):
+        f[f"cap_{pin}"] = 1e3 * float(c.one("pin", pin).get("capacitance"))
+    return f
+
+
+def ref_figures(path, meta):
+    """The kit reference cell on our bench (json from char.reference) in datasheet units."""
+    r = json.loads(path.read_text())
+    f = {"area": r["area"], "leakage": r["leakage"]}
+    for arc, (delay, _) in r["arcs"].items():
+        f[arc] = 1e3 * delay
+    for key, v in r["constraints"].items():
+        f[f"{key[:-1]}_{'rise' if key[-1] == '1' else 'fall'}"] = 1e3 * v
+    for pin in (meta["data"], meta["enable"]):
+        f[f"cap_{pin}"] = 1e3 * (r["caps"][f"{pin}1"] + r["caps"][f"{pin}0"]) / 2
+    return f
+
+
+ROWS = (("area", "area (um2)", "{:.2f}"),
+        ("G_rise", "GATE->Q (CK-Q) rise (ps)", "{:.1f}"), ("G_fall", "GATE->Q (CK-Q) fall (ps)", "{:.1f}"),
+        ("D_rise", "D->Q rise, transparent (ps)", "{:.1f}"), ("D_fall", "D->Q fall, transparent (ps)", "{:.1f}"),
+        ("setup_rise", "setup, D rising (ps)", "{:.1f}"), ("setup_fall", "setup, D falling (ps)", "{:.1f}"),
+        ("hold_rise", "hold, D rising (ps)", "{:.1f}"), ("hold_fall", "hold, D falling (ps)", "{:.1f}"),
+        ("leakage", "leakage, mean of states (pW)", "{:.0f}"))
+
+
+def _cell_section(cell):
+    meta = cell.meta
+    ref = meta["reference"]
+    corners = [spice.CORNERS[n] for n in ("typ", "slow")]
+    cols, head = [], []
+    for c in corners:
+        p = lib_path(c.name)
+        cols.append(lib_figures(liberty.read(p), cell.name, meta) if p.exists() else None)
+        head.append(f"{cell.name} {c.name}")
+    for c in corners:
+        p = REF_DIR / f"ref_{ref}_{c.name}.json"
+        cols.append(ref_figures(p, meta) if p.exists() else None)
+        head.append(f"{ref} {c.name}, same bench")
+    for c in corners:
+        cols.append(lib_figures(kit_lib(c), ref, meta))
+        head.append(f"{ref} {c.name}, kit Liberty")
+    rows = list(ROWS) + [(f"cap_{p}", f"pin capacitance {p} (fF)", "{:.2f}")
+                         for p in (meta["data"], meta["enable"])]
+    out = [f"## {cell.name}", "", meta.get("description", ""), "",
+           "| figure | " + " | ".join(head) + " |", "|---" * (len(head) + 1) + "|"]
+    for key, label, fmt in rows:
+        out.append(f"| {label} | " + " | ".join(fmt.format(col[key]) if col else NOT_RUN for col in cols) + " |")
+    out += ["", f"Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):"]
+    for i, c in enumerate(corners):
+        notes = KIT_NOTES_CKQ.get(ref, {}).get(c.name)
+        got = cols[2 + i]
+        mine = f"{got['G_rise']:.0f}/{got['G_fall']:.0f}" if got else NOT_RUN
+        out.append(f"- {c.name}: this bench {mine}, KIT-NOTES {'/'.join(map(str, notes)) if notes else 'none'}")
+    out += ["", *_qcrit(cell.name), "", *_retention(cell.name), ""]
+    return out
+
+
+def _qcrit(name):
+    out = [f"### Critical charge per node ({name}; filled by `python -m suhold qcrit`)", ""]
+    for corner in ("typ", "slow"):
+        p = REPORTS / f"qcrit_{name}_{corner}.tsv"
+        if not p.exists():
+            out.append(f"- {corner}: {NOT_RUN}")
+            continue
+        rows = list(csv.reader(p.open(), delimiter="\t"))
+        out += [f"{corner} (from {p.relative_to(ROOT)}):", "",
+                "| " + " | ".join(rows[0]) + " |", "|---" * len(rows[0]) + "|"]
+        out += ["| " + " | ".join(r) + " |" for r in rows[1:] if r]
+        out.append("")
+    return out
+
+
+def _retention(name):
+    p = REPORTS / f"retention_{name}_slow.txt"
+    text = p.read_text().strip() if p.exists() else NOT_RUN
+    return [f"### Retention ({name}, slow; filled by another driver)", "", text]
+
+
+def datasheet_text():
+    cells = all_cells()
+    out = ["# Suhold datasheet", "",
+           "Written by `python -m suhold char`; do not edit. Figures at input slew "
+           f"{POINT_SLEW * 1e3:g} ps (20-80 %, linear ramp), load {POINT_LOAD * 1e3:g} fF, delays 50 % to 50 %;"
+           f" setup and hold at {POINT_SLEW * 1e3:g} ps on D and GATE (index points "
+           f"of {', '.join(f'{s:g}' for s in CON_SLEWS)} ns), on the passing side of a 14-step bisection, "
+           "with Q within 10 % of its rail and a dynamic node within 10 % of a rail.",
+           "Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: "
+           "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, "
+           "KIT-NOTES). Kit Liberty: its tables interpolated at the same point.",
+           "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; a dynamic "
+           "node in hold is clamped at its rail and the clamp's power counted.", ""]
+    for cell in cells:
+        out += _cell_section(cell)
+    out += ["## Block (filled by `python -m suhold block`)", ""]
+    block = REPORTS / "block.md"
+    out.append(block.read_text().strip() if block.exists() else NOT_RUN)
+    return "\n".join(out) + "\n"
+
+
+def write_datasheet():
+    replace_file(DATASHEET, datasheet_text())

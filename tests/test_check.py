@@ -1,0 +1,161 @@
+"""The sign-off of su_dynlat_1, and each of its checks catching a damaged copy."""
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from helpers import load, save, shapes, um_box
+from suhold import drc, lef, lvs, sim, spice, xor
+from suhold.cells import get_cell, parse_cdl
+from suhold.kit import ROOT, SuholdError, stdcell
+from suhold.layout import build_gds
+
+CELL = "su_dynlat_1"
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return build_gds(CELL, tmp_path_factory.mktemp("gds") / f"{CELL}.gds")
+
+
+def test_check_command_passes_every_step():
+    proc = subprocess.run([sys.executable, "-m", "suhold", "check", CELL], cwd=ROOT,
+                          capture_output=True, text=True)
+    print(proc.stdout, proc.stderr)
+    assert proc.returncode == 0
+    steps = [l for l in proc.stdout.splitlines() if l.startswith("PASS")]
+    assert len(steps) == 11 and not [l for l in proc.stdout.splitlines() if l.startswith("FAIL")]
+
+
+def test_check_unknown_cell_is_one_error_line():
+    proc = subprocess.run([sys.executable, "-m", "suhold", "check", "su_nosuch_1"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert proc.stderr.strip().count("\n") == 0 and "unknown cell 'su_nosuch_1'" in proc.stderr
+
+
+def test_kit_drc_catches_a_metal1_space_below_its_rule(gds, tmp_path):
+    layout, top = load(gds, CELL)
+    q = [b for b in shapes(layout, top, "Metal1.pin").each() if b.bbox().left > 2500][0].bbox()
+    gap = 0.17                                   # M1.b is 0.18
+    left = q.left / 1000 - gap
+    shapes(layout, top, "Metal1").insert(um_box(left - 0.2, 2.2, left, 2.7))
+    counts = drc.kit_drc(save(layout, tmp_path / "bad.gds"), CELL, tmp_path / "drc")
+    assert "M1.b" in counts
+
+
+def _lvs(layout, tmp_path):
+    return lvs.kit_lvs(save(layout, tmp_path / f"{CELL}.gds"), get_cell(CELL).cdl_path, CELL, tmp_path / "lvs")
+
+
+def test_lvs_catches_the_only_contact_of_a_node_removed(gds, tmp_path):
+    layout, top = load(gds, CELL)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    poly_conts = [s for s in shapes(layout, top, "Cont").each()
+                  if activ.interacting(db.Region(s.bbox())).is_empty()]
+    gn = max(poly_conts, key=lambda s: s.bbox().center().y)   # the GN pad, highest in the band
+    shapes(layout, top, "Cont").erase(gn)
+    assert _lvs(layout, tmp_path)
+
+
+def test_lvs_catches_d_and_gate_swapped(gds, tmp_path):
+    layout, top = load(gds, CELL)
+    texts = shapes(layout, top, "Metal1.text")
+    for s in list(texts.each()):
+        if s.text_string in ("D", "GATE"):
+            s.text_string = {"D": "GATE", "GATE": "D"}[s.text_string]
+    assert _lvs(layout, tmp_path)
+
+
+def test_lvs_catches_the_storage_node_cut(gds, tmp_path):
+    layout, top = load(gds, CELL)
+    m1 = shapes(layout, top, "Metal1")
+    region = db.Region(m1) - db.Region(um_box(2.05, 1.2, 2.2, 1.7))   # the S wire to the g4 pad
+    m1.clear()
+    m1.insert(region)
+    assert _lvs(layout, tmp_path)
+
+
+def test_simulation_catches_d_and_gate_swapped(tmp_path):
+    dut = spice.dut(get_cell(CELL), "cdl")
+    dut.ports = ["GATE" if p == "D" else "D" if p == "GATE" else p for p in dut.ports]
+    assert sim.functional_mismatches(dut, "typ", tmp_path)
+
+
+@pytest.mark.parametrize("damage, category", [
+    ("label", "TPL.label.vdd"), ("width", "TPL.site"), ("nwell", "TPL.nwell"), ("rail", "TPL.rail.vss"),
+    ("tie", "TPL.tie.vss"), ("pinlabel", "TPL.pin.label")])
+def test_template_deck_catches(gds, tmp_path, damage, category):
+    layout, top = load(gds, CELL)
+    if damage == "label":
+        for s in list(shapes(layout, top, "Metal1.text").each()):
+            if s.text_string == "VDD":
+                shapes(layout, top, "Metal1.text").erase(s)
+    elif damage == "width":
+        b = shapes(layout, top, "prBoundary")
+        box = next(iter(b.each())).bbox()
+        b.clear()
+        b.insert(db.Box(box.left, box.bottom, box.right - 240, box.top))
+    elif damage == "nwell":
+        shapes(layout, top, "NWell").clear()
+    elif damage == "rail":
+        m1 = shapes(layout, top, "Metal1")
+        region = db.Region(m1) - db.Region(um_box(1.0, -0.22, 1.2, 0.0))
+        m1.clear()
+        m1.insert(region)
+    elif damage == "tie":
+        act = shapes(layout, top, "Activ")
+        region = db.Region(act) - db.Region(um_box(-1, -0.2, 10, 0.2))
+        act.clear()
+        act.insert(region)
+    elif damage == "pinlabel":
+        for s in list(shapes(layout, top, "Metal1.text").each()):
+            if s.text_string == "D":
+                shapes(layout, top, "Metal1.text").erase(s)
+    found = drc.template_drc(save(layout, tmp_path / "bad.gds"), CELL, tmp_path / "tpl")
+    assert category in found, found
+
+
+def test_xor_finds_a_copied_kit_cell(tmp_path):
+    kit = db.Layout()
+    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    out = db.Layout()
+    copy = out.create_cell("su_copied_1")
+    copy.copy_tree(kit.cell("sg13g2_dlhq_1"))
+    copy.transform(db.Trans(db.Trans.M90, db.Vector(0, 0)))     # mirrored, still a copy
+    found = xor.equal_kit_cells(save(out, tmp_path / "copy.gds"), "su_copied_1")
+    assert any(f.startswith("sg13g2_dlhq_1") for f in found)
+
+
+def test_xor_finds_nothing_equal_to_ours(gds):
+    assert xor.equal_kit_cells(gds, CELL) == []
+
+
+def test_lef_check_catches_a_pin_moved_off_its_shape(gds, tmp_path):
+    cell = get_cell(CELL)
+    text = lef.lef_text(cell, gds)
+    assert (lef.LEF_DIR / f"{CELL}.lef").read_text() == text
+    lines = text.splitlines()
+    i = lines.index("  PIN D")
+    j = next(k for k in range(i, len(lines)) if lines[k].strip().startswith("RECT"))
+    x1, y1, x2, y2 = (float(v) for v in lines[j].split()[1:5])
+    lines[j] = f"        RECT {x1 + 0.3:g} {y1} {x2 + 0.3:g} {y2} ;"
+    moved = tmp_path / "moved.lef"
+    moved.write_text("\n".join(lines))
+    assert lef.check_lef(cell, moved, gds) == [f"{CELL}: LEF pin D does not lie on its Metal1.pin shapes"]
+    assert lef.check_lef(cell, lef.LEF_DIR / f"{CELL}.lef", gds) == []
+
+
+@pytest.mark.parametrize("text, why", [
+    ("MN0 a b c d sg13_lv_nmos w=1u l=0.13u\n.ENDS\n", "outside .SUBCKT"),
+    (".SUBCKT x A VDD VSS\nMN0 A A VSS VSS nfet w=1u l=0.13u\n.ENDS\n", "device model"),
+    (".SUBCKT x A VDD VSS\nMN0 A A VSS VSS sg13_lv_nmos l=0.13u\n.ENDS\n", "w= and l="),
+    (".SUBCKT x A VDD VSS\nMN0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n", "no .SUBCKT ... .ENDS"),
+    (".SUBCKT x A VDD\nMN0 A A VDD VDD sg13_lv_nmos w=1u l=0.13u\n.ENDS\n", "lacks pin VSS"),
+])
+def test_malformed_cdl_is_one_clear_error(tmp_path, text, why):
+    path = tmp_path / "bad.cdl"
+    path.write_text(text)
+    with pytest.raises(SuholdError, match=why):
+        parse_cdl(path)
