@@ -1,0 +1,42 @@
+# Suhold
+
+Standard cells for IHP SG13G2 (the open kit under `$PDK_ROOT/ihp-sg13g2`): upset-tolerant
+enhanced-scan latches and flip-flops and dynamic cells that drop into `sg13g2_stdcell` rows.
+This first spine carries one cell, `su_dynlat_1` (plain dynamic latch), from the rule table
+to a routed block, with every sign-off step in CI.
+
+## On a fresh machine
+
+    make check     # main job: draws every cell (make cells) and signs each off
+    make test      # installs the test requirements, then runs every test (what .ci/run calls)
+
+Both need the machine's tools as this kind of machine ships them: KLayout, Magic, ngspice 45,
+Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`), OpenSTA and the kit under `$PDK_ROOT`.
+A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
+
+## What the user types
+
+    make cells                                   # every Ruby layout macro -> build/suhold.gds, and the LEF views
+    klayout -b -r macros/su_cell.rb -rd cell=su_dynlat_1 -rd out=build/su_dynlat_1.gds
+    python -m suhold check su_dynlat_1           # kit DRC (cell and abutment array), template deck, LVS,
+                                                 # Magic extraction, ngspice vs the Verilog model, XOR, LEF
+    python -m suhold strike su_dynlat_1 --node S --state hold --q 20f
+    python -m suhold qcrit su_dynlat_1 --corner slow
+    python -m suhold char --corner typ           # Liberty, Verilog specify, datasheet
+    make block                                   # ORFS block, merged-GDS DRC and LVS, OpenSTA, gate-level sim
+
+## Where things are
+
+- `cells/<cell>/`: everything of one cell: hand CDL (`<cell>.cdl`), layout recipe (`layout.rb`),
+  Verilog model (`<cell>.v`) and `cell.toml` (what the drivers need beyond those).
+- `macros/`: `su_cell.rb` (the drawing macro), `suhold_draw.rb` (shared drawing code and the
+  template), `sg13g2_rules.tsv` (the rule table; each value names the kit rule it comes from),
+  `su_template.drc` (the project's own Ruby DRC deck).
+- `suhold/`: every tool driver (`python -m suhold ...`).
+- `views/`: generated, committed: LEF, Liberty (typ, slow), Verilog with specify delays.
+- `reports/`: datasheet, critical charge, retention, block report, and `unmet.md`, the one
+  list of unmet figures that CI prints.
+- `block/`: the block for OpenROAD-flow-scripts.
+- `tests/`: pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere.
+
+Corners: typ = `mos_tt`, 1.2 V, 25 C; slow = `mos_ss`, 1.08 V, 125 C.
