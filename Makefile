@@ -11,7 +11,7 @@ cells:
 	$(KLAYOUT) -b -r macros/su_cell.rb -rd cell=all -rd out=build/suhold.gds
 	$(PYTHON) -m suhold lef
 
-check:
+check: cells
 	$(PYTHON) -m suhold check all
 
 char:
