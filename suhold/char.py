@@ -41,7 +41,8 @@ class Bench:
     data: str
     enable: str
     output: str
-    storage: str       # dynamic node clamped in hold for leakage, or None for a static latch
+    storage: str       # storage node: must end near a rail; its level in hold comes from
+    dynamic: bool      # the transparent states, clamped (dynamic) or a .nodeset (static)
     tag: str           # first part of the run folders
 
     def run_dir(self, name):
@@ -124,24 +125,24 @@ def _op(b: Bench, body, name, probes):
 def leakage(b: Bench, state, s_level=None):
     """Leakage power (pW) of a state (D, GATE, Q): from the supply and, for a dynamic latch in
     hold, from a source that clamps the storage node at its level (the power a keeper would
-    need; it also settles the stack nodes that a transient takes microseconds to settle).
+    need; it also settles the stack nodes that a transient takes microseconds to settle); a
+    static latch in hold gets a .nodeset of Q and its storage node instead.
     Returns (pW, storage node voltage)."""
     d, g, qv = state
     vdd = b.corner.vdd
     extra, probes = "", ["i(vvdd)", f"v({b.output})"]
-    if b.storage and g == 0:
+    if g == 0 and b.dynamic:
         extra = f"vclamp xdut.{b.storage} 0 dc {s_level:.6g}\n"
         probes.append("i(vclamp)")
     elif g == 0:
-        extra = f".nodeset v({b.output})={qv * vdd}\n"
-    if b.storage:
-        probes.append(f"v(xdut.{b.storage})")
+        extra = f".nodeset v({b.output})={qv * vdd:.6g} v(xdut.{b.storage})={s_level:.6g}\n"
+    probes.append(f"v(xdut.{b.storage})")
     body = b.body(source("d", b.data, d, vdd=vdd), source("g", b.enable, g, vdd=vdd), POINT_LOAD, extra)
     r = _op(b, body, f"leak_{d}{g}{qv}", probes)
     if abs(r[f"v({b.output})"] - qv * vdd) > 0.1 * vdd:
         raise SuholdError(f"{b.dut.cell.name}: state D={d} GATE={g} Q={qv} does not hold at {b.corner.name}")
-    power = -vdd * r["i(vvdd)"] - (s_level or 0.0) * r.get("i(vclamp)", 0.0)
-    return power * 1e12, r.get(f"v(xdut.{b.storage})")
+    power = -vdd * r["i(vvdd)"] - (s_level if b.dynamic and g == 0 else 0.0) * r.get("i(vclamp)", 0.0)
+    return power * 1e12, r[f"v(xdut.{b.storage})"]
 
 
 def leakage_states(b: Bench, pool):
@@ -149,8 +150,7 @@ def leakage_states(b: Bench, pool):
     level for each Q, at which the hold states clamp it (rounded to its rail)."""
     open_ = [s for s in LEAK_STATES if s[1] == 1]
     res = dict(zip(open_, pool.map(lambda s: leakage(b, s), open_)))
-    level = {s[2]: (b.corner.vdd if v > b.corner.vdd / 2 else 0.0) if v is not None else None
-             for s, (_, v) in res.items()}
+    level = {s[2]: b.corner.vdd if v > b.corner.vdd / 2 else 0.0 for s, (_, v) in res.items()}
     held = [s for s in LEAK_STATES if s[1] == 0]
     res.update(zip(held, pool.map(lambda s: leakage(b, s, level[s[2]]), held)))
     return {s: res[s][0] for s in LEAK_STATES}
@@ -161,20 +161,17 @@ def leakage_states(b: Bench, pool):
 def trial(b: Bench, kind, new, u, d_slew, g_slew, name):
     """One latch run: GATE falls at tg, D goes from !new to new at tg + u (ns). True if the
     latch ends up right: setup wants the new value, hold the old one; Q within 10 % of its
-    rail, and a dynamic storage node within 10 % of a rail (not half charged)."""
+    rail, and the storage node within 10 % of a rail (not half charged)."""
     vdd, rd, rg = b.corner.vdd, d_slew / 0.6, g_slew / 0.6
     tg = 2.0                                 # ns: room for the earliest D edge of WINDOW
     tstop = tg + max(u, 0) + rd / 2 + rg / 2 + 1.5
     body = b.body(source("d", b.data, 1 - new, [(tg + u, new)], rd, vdd),
                   source("g", b.enable, 1, [(tg, 0)], rg, vdd), CON_LOAD)
-    probes = [f"v({b.output})"] + ([f"v(xdut.{b.storage})"] if b.storage else [])
+    probes = [f"v({b.output})", f"v(xdut.{b.storage})"]
     w = spice.transient(b.corner, b.dut, body, tstop * 1e-9, TMAX_TRIAL, probes, b.run_dir(name))
     want = new if kind == "setup" else 1 - new
-    ok = abs(w[probes[0]][-1] - want * vdd) < 0.1 * vdd
-    if b.storage:
-        s = w[probes[1]][-1]
-        ok = ok and min(s, vdd - s) < 0.1 * vdd
-    return ok
+    s = w[probes[1]][-1]
+    return abs(w[probes[0]][-1] - want * vdd) < 0.1 * vdd and min(s, vdd - s) < 0.1 * vdd
 
 
 def constraint(b: Bench, kind, new, d_slew, g_slew, name):
@@ -226,16 +223,16 @@ def kit_dut(name: str) -> spice.Dut:
     return spice.subckt_dut(Cell(name), parse_cdl(path), "cdl")
 
 
-def _bench(cell: Cell, dut_, corner, tag, storage):
+def _bench(cell: Cell, dut_, corner, tag, storage, dynamic):
     meta = cell.meta
     if meta.get("kind") != "latch":
         raise SuholdError(f"{cell.name}: char knows latch cells only (cell.toml kind = {meta.get('kind')!r})")
-    return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], storage, tag)
+    return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], storage, dynamic, tag)
 
 
 def characterise(cell: Cell, corner, pool, tag="char") -> dict:
     """The figures of one cell at one corner, on its extracted netlist."""
-    b = _bench(cell, spice.dut(cell, "pex"), corner, tag, cell.meta["storage_node"])
+    b = _bench(cell, spice.dut(cell, "pex"), corner, tag, cell.meta["storage_node"], True)
     grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
     tim = dict(zip(grid, pool.map(lambda ij: timing_run(b, SLEWS[ij[0]], LOADS[ij[1]],
                                                         f"tim_{ij[0]}{ij[1]}"), grid)))
@@ -265,7 +262,9 @@ def reference(cell: Cell, corner, pool, tag="char") -> dict:
     """The kit's reference cell of `cell` on the same bench at the datasheet point only, from
     the kit's CDL netlist (not extracted)."""
     name = cell.meta["reference"]
-    b = _bench(cell, kit_dut(name), corner, tag, None)
+    if name not in REF_STORAGE:
+        raise SuholdError(f"{cell.name}: no storage node known for its reference {name} (char.REF_STORAGE)")
+    b = _bench(cell, kit_dut(name), corner, tag, REF_STORAGE[name], False)
     tim = timing_run(b, POINT_SLEW, POINT_LOAD, "tim_point")
     keys = [(kind, new) for kind in ("setup", "hold") for new in (1, 0)]
     cons = pool.map(lambda k: constraint(b, k[0], k[1], POINT_SLEW, POINT_SLEW, f"{k[0]}{k[1]}_point"),

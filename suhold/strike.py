@@ -39,7 +39,7 @@ from .cells import Cell
 from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
 
 T_HOLD = 1.0e-9       # enable edge into hold
-T_DFLIP = 1.5e-9      # D moves to the opposite value
+T_DFLIP = 1.5e-9      # retention bench: D moves to the opposite value
 T_STRIKE = 2.5e-9     # pulse start
 OBSERVE = 3.0e-9      # Q is judged this long after the pulse start
 EDGE = 50e-12         # input ramps
@@ -247,7 +247,7 @@ def reference_dut() -> spice.Dut:
     return spice.dut(KitCell(REFERENCE), "cdl")
 
 
-def _qcrit_job(job):
+def qcrit_job(job):
     return qcrit_node(*job)
 
 
@@ -267,7 +267,7 @@ def qcrit_command(args) -> int:
     jobs += [(ref, c, REFERENCE_NODE, h, tr, tf) for h in (0, 1)]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         kept = [pool.submit(retention, dut_, c, h) for h in (0, 1)]
-        figures = list(pool.map(_qcrit_job, jobs))
+        figures = list(pool.map(qcrit_job, jobs))
         kept = [k.result() for k in kept]
     print(f"{cell.name} at {c.name}: critical charge in hold, tr = {tr * 1e12:g} ps, tf = {tf * 1e12:g} ps "
           f"({dut_.view} netlist; {REFERENCE} from the kit CDL)")

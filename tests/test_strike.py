@@ -57,7 +57,7 @@ def test_committed_qcrit_of_s_is_reproduced():
     dut_ = spice.dut(get_cell(CELL), "pex")
     jobs = [(dut_, c, "S", h, float(rows[h][3]) * 1e-12, float(rows[h][4]) * 1e-12) for h in (0, 1)]
     with ProcessPoolExecutor(max_workers=strike.WORKERS) as pool:
-        fresh = list(pool.map(strike._qcrit_job, jobs))
+        fresh = list(pool.map(strike.qcrit_job, jobs))
     for h, got in zip((0, 1), fresh):
         assert abs(float(got) - float(rows[h][2])) <= 0.05 * float(rows[h][2]), (h, got, rows[h])
 
