@@ -22,7 +22,6 @@ REPORT = ROOT / "reports" / "block.md"
 LIB_DIR = ROOT / "views" / "lib"
 CORNERS = ("typ", "slow")
 KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-FLOW_TIMEOUT = None  # the flow is bounded by its own work, not by seconds
 GL_CYCLES = 2000
 GL_SEED = 20261216
 GL_WARMUP = 4        # cycles of the test bench before comparing (reset)
@@ -85,7 +84,12 @@ def check_inputs():
 
 
 def num_cores() -> int:
-    return max(1, min(4, os.cpu_count() or 1))
+    """What nproc gives (the CPUs this process may use), at most 4."""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    return max(1, min(4, n))
 
 
 def _run(cmd, cwd: Path, log: Path, env_home: Path, extra_env=None):
@@ -168,7 +172,7 @@ def block_stats_and_cdl(flow: Flow, out_dir: Path) -> (dict, Path):
     if proc.returncode != 0 or "CDL_WRITTEN" not in proc.stdout or not cdl.exists():
         raise SuholdError(f"openroad write_cdl failed (exit {proc.returncode}), log {out_dir / 'stats_cdl.log'}")
     text = cdl.read_text()
-    if not re.search(rf"^\.SUBCKT {DESIGN}\b", text, re.M) or not text.rstrip().upper().endswith(".ENDS"):
+    if not re.search(rf"^\.SUBCKT {DESIGN}\b", text, re.M) or not re.match(r"\.ENDS\b", text.rstrip().splitlines()[-1].upper()):
         raise SuholdError(f"{cdl}: truncated CDL from write_cdl")
     cdl.write_text(text.rstrip() + "\n\n" + "\n".join(Path(m).read_text() for m in masters))
     ours = {c.name for c in all_cells()}
@@ -266,6 +270,18 @@ def run_drc(gds: Path, run_dir: Path, top=DESIGN) -> Step:
 # ---------------------------------------------------------------------------------------------
 # LVS
 
+def _name(obj) -> str:
+    """A netlist object's name in KLayout's Python (property or method, by version)."""
+    if obj is None:
+        return "?"
+    for attr in ("expanded_name", "name"):
+        v = getattr(obj, attr, None)
+        v = v() if callable(v) else v
+        if v:
+            return str(v)
+    return "?"
+
+
 def run_lvs(gds: Path, cdl: Path, run_dir: Path, top=DESIGN) -> Step:
     """The kit's run_lvs.py in deep mode. It exits 0 on a mismatch: the verdict is its
     'Comparison mode: PASS' line and every pair of the lvsdb cross-reference matching."""
@@ -284,7 +300,7 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, top=DESIGN) -> Step:
     counts, bad = {}, []
     ok_status = kdb.NetlistCrossReference.Match
     for cp in xref.each_circuit_pair():
-        cname = (cp.first() or cp.second()).name()
+        cname = _name(cp.first() or cp.second())
         if cp.status() != ok_status:
             bad.append(f"circuit {cname}: {cp.status()}")
         for kind, each in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
@@ -292,9 +308,7 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, top=DESIGN) -> Step:
             for p in each(cp):
                 counts[kind] = counts.get(kind, 0) + 1
                 if p.status() != ok_status:
-                    a, b = p.first(), p.second()
-                    label = (a.expanded_name() if a and hasattr(a, "expanded_name") else
-                             b.expanded_name() if b and hasattr(b, "expanded_name") else "?")
+                    label = _name(p.first() or p.second())
                     bad.append(f"{kind} {label} in {cname}: {p.status()}")
     data = {"counts": counts, "bad": bad, "said_pass": said_pass, "seconds": secs}
     summary = ", ".join(f"{v} {k}s" for k, v in counts.items())

@@ -41,8 +41,8 @@ class Bench:
     data: str
     enable: str
     output: str
-    storage: str       # storage node: must end near a rail; its level in hold comes from
-    dynamic: bool      # the transparent states, clamped (dynamic) or a .nodeset (static)
+    storage: str       # storage node: must end near a rail in setup and hold trials
+    dynamic: bool      # leakage in hold: storage node clamped (dynamic) or a .nodeset (static)
     tag: str           # first part of the run folders
 
     def run_dir(self, name):

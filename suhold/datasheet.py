@@ -137,12 +137,16 @@ def datasheet_text():
            "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, "
            "KIT-NOTES). Kit Liberty: its tables interpolated at the same point.",
            "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; a dynamic "
-           "node in hold is clamped at its rail and the clamp's power counted.", ""]
+           "node in hold is clamped at its rail and the clamp's power counted. Pin capacitance: the charge an "
+           "input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other "
+           "input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).", ""]
     for cell in cells:
         out += _cell_section(cell)
     out += ["## Block (filled by `python -m suhold block`)", ""]
     block = REPORTS / "block.md"
-    out.append(block.read_text().strip() if block.exists() else NOT_RUN)
+    # its headings go two levels down, under this section
+    out.append("\n".join("##" + l if l.startswith("#") else l for l in block.read_text().strip().splitlines())
+               if block.exists() else NOT_RUN)
     return "\n".join(out) + "\n"
 
 

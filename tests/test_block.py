@@ -1,0 +1,82 @@
+"""The test block: one run of the flow and its checks (session fixture), and damage tests that
+reuse its outputs: a routed netlist with one latch's D and GATE swapped must fail the
+gate-level simulation, a schematic without one latch must fail LVS."""
+import os
+import re
+
+import pytest
+
+from suhold import block
+from suhold.kit import BUILD
+
+TEST_DIR = BUILD / "block" / "pytest"
+
+
+@pytest.fixture(scope="session")
+def run(kit):
+    # The tests read views/lib, never a provisional Liberty.
+    os.environ.pop("SUHOLD_BLOCK_LIB_DIR", None)
+    lines = []
+    res = block.run_block(TEST_DIR, echo=lines.append)
+    res.lines = lines
+    return res
+
+
+@pytest.mark.parametrize("step", ["flow", "drc", "lvs", "sta", "glsim"])
+def test_step_passes(run, step):
+    st = run.step(step)
+    assert st.ok, st.line()
+
+
+def test_block_figures(run):
+    assert run.stats is not None
+    assert 4 <= run.stats["ours"] <= 8
+    assert run.stats["cells"] <= 300
+    assert run.stats["core"][0] >= 100 and run.stats["core"][1] >= 100
+    assert run.step("sta").data["ours"] == run.stats["ours"]
+
+
+def _swap_d_gate(netlist_text):
+    """Swaps the D and GATE nets of the first su_dynlat_1 instance of a routed netlist."""
+    m = re.search(r"\bsu_dynlat_1\s+(\S+)\s*\((.*?)\);", netlist_text, re.S)
+    assert m, "no su_dynlat_1 instance in the netlist"
+    conns = dict(re.findall(r"\.(\w+)\(([^()]*)\)", m.group(2)))
+    assert {"D", "GATE"} <= set(conns), conns
+    swap = {"D": conns["GATE"], "GATE": conns["D"]}
+    body = re.sub(r"\.(D|GATE)\([^()]*\)", lambda p: f".{p.group(1)}({swap[p.group(1)]})", m.group(2))
+    return m.group(1), netlist_text[:m.start(2)] + body + netlist_text[m.end(2):]
+
+
+def test_glsim_catches_swapped_d_gate(run):
+    assert run.step("flow").ok
+    src = run.flow.file("6_final.v")
+    inst, text = _swap_d_gate(src.read_text())
+    assert text != src.read_text()
+    bad = TEST_DIR / "damage" / "swapped_6_final.v"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text)
+    st = block.run_glsim(bad, TEST_DIR / "damage" / "glsim_swapped")
+    assert not st.ok, f"swapping D and GATE of {inst} went unnoticed: {st.line()}"
+    assert st.data.get("mismatches", 0) > 0, st.line()
+
+
+def test_lvs_catches_removed_latch(run):
+    assert run.cdl is not None and run.step("lvs").ok
+    text = run.cdl.read_text()
+    lines = text.splitlines(keepends=True)
+    top = next(i for i, l in enumerate(lines) if l.startswith(f".SUBCKT {block.DESIGN} "))
+    # The cards of the top cell: an X line and its '+' continuations.
+    cards, i = [], top + 1
+    while not lines[i].upper().startswith(".ENDS"):
+        j = i + 1
+        while lines[j].startswith("+"):
+            j += 1
+        cards.append((i, j))
+        i = j
+    start, end = next((a, b) for a, b in cards
+                      if " ".join(lines[a:b]).replace("+", " ").split()[-1] == "su_dynlat_1")
+    bad = TEST_DIR / "damage" / "missing_latch.cdl"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text("".join(lines[:start] + lines[end:]))
+    st = block.run_lvs(run.flow.file("6_final.gds"), bad, TEST_DIR / "damage" / "lvs_missing")
+    assert not st.ok, f"LVS passed without {lines[start].split()[0]}: {st.line()}"

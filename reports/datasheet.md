@@ -1,0 +1,92 @@
+# Suhold datasheet
+
+Written by `python -m suhold char`; do not edit. Figures at input slew 96.6 ps (20-80 %, linear ramp), load 10 fF, delays 50 % to 50 %; setup and hold at 96.6 ps on D and GATE (index points of 0.0186, 0.0966, 0.3294 ns), on the passing side of a 14-step bisection, with Q within 10 % of its rail and a dynamic node within 10 % of a rail.
+Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, KIT-NOTES). Kit Liberty: its tables interpolated at the same point.
+Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; a dynamic node in hold is clamped at its rail and the clamp's power counted. Pin capacitance: the charge an input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).
+
+## su_dynlat_1
+
+Plain dynamic latch: Q follows D while GATE = 1, holds on node S while GATE = 0
+
+| figure | su_dynlat_1 typ | su_dynlat_1 slow | sg13g2_dlhq_1 typ, same bench | sg13g2_dlhq_1 slow, same bench | sg13g2_dlhq_1 typ, kit Liberty | sg13g2_dlhq_1 slow, kit Liberty |
+|---|---|---|---|---|---|---|
+| area (um2) | 12.70 | 12.70 | 30.84 | 30.84 | 30.84 | 30.84 |
+| GATE->Q (CK-Q) rise (ps) | 136.0 | 200.6 | 203.9 | 304.4 | 211.0 | 315.2 |
+| GATE->Q (CK-Q) fall (ps) | 176.0 | 263.3 | 207.0 | 311.6 | 217.7 | 329.3 |
+| D->Q rise, transparent (ps) | 128.0 | 185.1 | 226.0 | 337.8 | 236.9 | 355.3 |
+| D->Q fall, transparent (ps) | 141.8 | 207.2 | 199.5 | 299.4 | 212.2 | 317.8 |
+| setup, D rising (ps) | 144.3 | 198.5 | 108.8 | 157.7 | 117.6 | 178.9 |
+| setup, D falling (ps) | 94.8 | 134.9 | 37.9 | 62.6 | 44.7 | 74.3 |
+| hold, D rising (ps) | -39.2 | -59.3 | -108.6 | -157.5 | -108.0 | -164.0 |
+| hold, D falling (ps) | 18.1 | 17.8 | -37.7 | -62.4 | -35.6 | -60.2 |
+| leakage, mean of states (pW) | 145 | 822 | 330 | 1680 | 369 | 1701 |
+| pin capacitance D (fF) | 3.46 | 3.33 | 2.80 | 2.65 | 2.28 | 2.13 |
+| pin capacitance GATE (fF) | 5.77 | 5.50 | 3.22 | 3.06 | 2.28 | 2.13 |
+
+Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):
+- typ: this bench 204/207, KIT-NOTES 204/207
+- slow: this bench 304/312, KIT-NOTES 304/312
+
+### Critical charge per node (su_dynlat_1; filled by `python -m suhold qcrit`)
+
+typ (from reports/qcrit_su_dynlat_1_typ.tsv):
+
+| node | held | qcrit_fC | tr_ps | tf_ps |
+|---|---|---|---|---|
+| GN | 0 | >1000 | 5 | 50 |
+| GN | 1 | >1000 | 5 | 50 |
+| PM | 0 | 5.843 | 5 | 50 |
+| PM | 1 | >1000 | 5 | 50 |
+| S | 0 | 5.843 | 5 | 50 |
+| S | 1 | 5.28 | 5 | 50 |
+| NM | 0 | >1000 | 5 | 50 |
+| NM | 1 | 5.28 | 5 | 50 |
+| sg13g2_dlhq_1:qint | 0 | 12.41 | 5 | 50 |
+| sg13g2_dlhq_1:qint | 1 | 8.601 | 5 | 50 |
+
+slow (from reports/qcrit_su_dynlat_1_slow.tsv):
+
+| node | held | qcrit_fC | tr_ps | tf_ps |
+|---|---|---|---|---|
+| GN | 0 | >1000 | 5 | 50 |
+| GN | 1 | >1000 | 5 | 50 |
+| PM | 0 | 5.14 | 5 | 50 |
+| PM | 1 | >1000 | 5 | 50 |
+| S | 0 | 5.14 | 5 | 50 |
+| S | 1 | 4.687 | 5 | 50 |
+| NM | 0 | >1000 | 5 | 50 |
+| NM | 1 | 4.687 | 5 | 50 |
+| sg13g2_dlhq_1:qint | 0 | 9.078 | 5 | 50 |
+| sg13g2_dlhq_1:qint | 1 | 6.793 | 5 | 50 |
+
+
+### Retention (su_dynlat_1, slow; filled by another driver)
+
+su_dynlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): 10.4 us (held 1, the worse; held 0: >1000 us).
+Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
+
+## Block (filled by `python -m suhold block`)
+
+### The test block
+
+`make block` (`python -m suhold block`): block/suhold_block.v through OpenROAD-flow-scripts (ihp-sg13g2), then the kit's DRC and LVS, OpenSTA and a gate-level simulation. Written by the run; figures of the last run.
+
+**Provisional Liberty from /work/main/build/block_prov, not views/lib.**
+
+| figure | value |
+|---|---|
+| worst slack typ: setup / hold | 0.32 / 0.20 ns |
+| worst slack slow: setup / hold | 0.36 / 0.32 ns |
+| flow time | 74 s on 4 cores |
+
+| check | result |
+|---|---|
+| flow | PASS: routed GDS in 74 s on 4 cores |
+| drc | PASS: 0 violations in 6_final_suhold_block_full.lyrdb (63 s) |
+| lvs | FAIL: /work/main/build/block/run/checks/lvs_in/suhold_block.cdl: truncated CDL from write_cdl |
+| sta | PASS: worst slack typ setup 0.32 / hold 0.20 ns, slow setup 0.36 / hold 0.32 ns; 6 latches timed |
+| glsim | PASS: 2000 cycles, 5988 compares, 0 mismatches, seed 20261216 |
+
+Clocks (block/constraint.sdc): clk, 5 ns, clocks the flops; phi, of the same period and high from 1.25 to 2.5 ns, opens latch i through phi & en[i]. A latch D path is timed against the opening edge of phi (OpenSTA: slack before any time borrowing).
+Setup slack by path group, typ: asynchronous 3.31, gated clock 1.01, clk 1.84, phi 0.32 ns.
+Setup slack by path group, slow: asynchronous 2.95, gated clock 0.88, clk 1.31, phi 0.36 ns.
