@@ -18,7 +18,7 @@ char:
 	$(PYTHON) -m suhold char --corner typ
 	$(PYTHON) -m suhold char --corner slow
 
-block:
+block: cells
 	$(PYTHON) -m suhold block
 
 setup:

@@ -14,6 +14,8 @@ from pathlib import Path
 
 from .cells import all_cells
 from .kit import BUILD, ROOT, SuholdError, fresh_dir, kit_path, python_exe, replace_file, stdcell, tool_env
+from .datasheet import write_datasheet
+from .layout import build_gds
 
 DESIGN = "suhold_block"
 BLOCK_DIR = ROOT / "block"
@@ -43,14 +45,8 @@ class Step:
 # ---------------------------------------------------------------------------------------------
 # Inputs
 
-def lib_dir() -> Path:
-    """views/lib; SUHOLD_BLOCK_LIB_DIR may point elsewhere while bringing the flow up (the
-    report then says so)."""
-    return Path(os.environ.get("SUHOLD_BLOCK_LIB_DIR") or LIB_DIR)
-
-
 def project_libs(corner: str) -> Path:
-    return lib_dir() / f"suhold_{corner}.lib"
+    return LIB_DIR / f"suhold_{corner}.lib"
 
 
 def kit_lib(corner: str) -> Path:
@@ -69,13 +65,14 @@ def cell_models():
 
 
 def check_inputs():
+    build_gds("all", BUILD / "suhold.gds")      # the block is always routed with freshly drawn cells
     need = [BLOCK_DIR / "config.mk", BLOCK_DIR / f"{DESIGN}.v", BLOCK_DIR / "constraint.sdc",
-            BLOCK_DIR / "tb_block.v", BUILD / "suhold.gds"]
+            BLOCK_DIR / "tb_block.v"]
     need += [ROOT / "views" / "lef" / f"{c.name}.lef" for c in all_cells()]
     need += [project_libs(c) for c in CORNERS]
     missing = [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p) for p in need if not p.exists()]
     if missing:
-        raise SuholdError("missing " + ", ".join(missing) + " (make cells writes the GDS and LEF, "
+        raise SuholdError("missing " + ", ".join(missing) + " (make cells writes the LEF, "
                           "make char the Liberty files)")
     flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (flow / "Makefile").exists():
@@ -124,7 +121,7 @@ def run_flow(run_dir: Path) -> (Flow, Step):
     fresh_dir(run_dir)
     flow = Flow(run_dir)
     flow.checks.mkdir()
-    extra = {"FLOW_HOME": str(flow_home), "SUHOLD_ROOT": str(ROOT), "SUHOLD_LIB_DIR": str(lib_dir()),
+    extra = {"FLOW_HOME": str(flow_home), "SUHOLD_ROOT": str(ROOT), "SUHOLD_LIB_DIR": str(LIB_DIR),
              "SUHOLD_GDS": str(BUILD / "suhold.gds"), "NUM_CORES": str(num_cores()),
              "WORK_HOME": str(run_dir), "OMP_NUM_THREADS": None}
     cmd = ["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={BLOCK_DIR / 'config.mk'}",
@@ -487,8 +484,6 @@ def report_text(res: BlockRun) -> str:
              "`make block` (`python -m suhold block`): block/suhold_block.v through OpenROAD-flow-scripts "
              "(ihp-sg13g2), then the kit's DRC and LVS, OpenSTA and a gate-level simulation. "
              "Written by the run; figures of the last run.", ""]
-    if lib_dir() != LIB_DIR:
-        lines += [f"**Provisional Liberty from {lib_dir()}, not views/lib.**", ""]
     lines += ["| figure | value |", "|---|---|"]
     if s:
         lines += [f"| cells (without fill) | {s['cells']} ({s['fill']} fill cells besides) |",
@@ -519,5 +514,6 @@ def report_text(res: BlockRun) -> str:
 def block_command(args) -> int:
     res = run_block(RUN_DIR)
     replace_file(REPORT, report_text(res))
+    write_datasheet()
     print(f"{'PASS' if res.ok else 'FAIL'} block: report in {REPORT.relative_to(ROOT)}")
     return 0 if res.ok else 1

@@ -30,7 +30,7 @@ WORKERS = 2
 REF_STORAGE = {"sg13g2_dlhq_1": "qint"}   # storage node of the kit's reference cells
 LIB_DIR = ROOT / "views" / "lib"
 VERILOG = ROOT / "views" / "verilog" / "suhold.v"
-REF_DIR = BUILD / "char"                  # kit reference figures, read by the datasheet
+REF_DIR = ROOT / "reports" / "reference"  # kit reference figures, committed, read by the datasheet
 LEAK_STATES = ((0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1))  # D, GATE, Q
 
 

@@ -1,7 +1,6 @@
 """The test block: one run of the flow and its checks (session fixture), and damage tests that
 reuse its outputs: a routed netlist with one latch's D and GATE swapped must fail the
 gate-level simulation, a schematic without one latch must fail LVS."""
-import os
 import re
 
 import pytest
@@ -14,8 +13,6 @@ TEST_DIR = BUILD / "block" / "pytest"
 
 @pytest.fixture(scope="session")
 def run(kit):
-    # The tests read views/lib, never a provisional Liberty.
-    os.environ.pop("SUHOLD_BLOCK_LIB_DIR", None)
     lines = []
     res = block.run_block(TEST_DIR, echo=lines.append)
     res.lines = lines
