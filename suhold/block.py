@@ -12,8 +12,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import drc, lvs
 from .cells import all_cells
-from .kit import BUILD, ROOT, SuholdError, fresh_dir, kit_path, python_exe, replace_file, stdcell, tool_env
+from .kit import BUILD, ROOT, SuholdError, fresh_dir, replace_file, stdcell, tool_env
 from .datasheet import write_datasheet
 from .layout import build_gds
 
@@ -214,29 +215,22 @@ def gds_pin_datatypes(gds: Path) -> dict:
 
 
 def run_drc(gds: Path, run_dir: Path, top=DESIGN) -> Step:
-    """The kit's run_drc.py without the chip-level density rules; zero items in the lyrdb."""
+    """The kit's run_drc.py without the chip-level density rules; zero items in the lyrdb.
+    Each violation is located, and named when it lies in one of the project's cells."""
     import klayout.db as kdb
     import klayout.rdb as krdb
-    fresh_dir(run_dir)
     pins = gds_pin_datatypes(gds)
     if not any(k.endswith("/2") for k in pins):
         return Step("drc", False, f"{gds.name}: no pin shapes on datatype 2 ({pins})")
-    cmd = [python_exe(), kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py"), f"--path={gds}",
-           f"--topcell={top}", f"--run_dir={run_dir}", "--no_density", "--mp=3", "--density_thr=3"]
-    proc, secs = _run(cmd, run_dir, run_dir.parent / f"{run_dir.name}.log", run_dir)
-    dbs = sorted(run_dir.glob(f"{gds.stem}_{top}_*.lyrdb"))
-    if not dbs:
-        return Step("drc", False, f"run_drc.py exit {proc.returncode}, no .lyrdb in {run_dir}", secs)
+    start = time.time()
+    report = drc.kit_drc_report(gds, top, run_dir, mp=3)
+    secs = time.time() - start
     rdb = krdb.ReportDatabase("")
-    rdb.load(str(dbs[0]))
-    # Where each violation lies, and whether it touches one of the project's cells.
+    rdb.load(str(report))
     lay = kdb.Layout()
     lay.read(str(gds))
     ours = {c.name for c in all_cells()}
-    boxes = []
-    for inst in lay.top_cell().each_inst():
-        if inst.cell.name in ours:
-            boxes.append((inst.cell.name, inst.dbbox()))
+    boxes = [(inst.cell.name, inst.dbbox()) for inst in lay.top_cell().each_inst() if inst.cell.name in ours]
     by_rule, where = {}, []
     for item in rdb.each_item():
         rule = rdb.category_by_id(item.category_id()).name()
@@ -256,62 +250,26 @@ def run_drc(gds: Path, run_dir: Path, top=DESIGN) -> Step:
     n = sum(by_rule.values())
     data = {"violations": n, "by_rule": by_rule, "where": where, "pins": pins, "seconds": secs}
     (run_dir.parent / f"{run_dir.name}_violations.txt").write_text("\n".join(where) + "\n")
-    if n or proc.returncode != 0:
+    if n:
         rules = ", ".join(f"{r} x{k}" for r, k in sorted(by_rule.items()))
-        first = "; ".join(where[:5])
-        return Step("drc", False, f"{n} violations ({rules}); {first} (exit {proc.returncode}, "
-                    f"all in {run_dir.parent / (run_dir.name + '_violations.txt')})", secs, data)
-    return Step("drc", True, f"0 violations in {dbs[0].name} ({secs:.0f} s)", secs, data)
+        return Step("drc", False, f"{n} violations ({rules}); {'; '.join(where[:5])} "
+                    f"(all in {run_dir.parent / (run_dir.name + '_violations.txt')})", secs, data)
+    return Step("drc", True, f"0 violations in {report.name} ({secs:.0f} s)", secs, data)
 
 
 # ---------------------------------------------------------------------------------------------
 # LVS
 
-def _name(obj) -> str:
-    """A netlist object's name in KLayout's Python (property or method, by version)."""
-    if obj is None:
-        return "?"
-    for attr in ("expanded_name", "name"):
-        v = getattr(obj, attr, None)
-        v = v() if callable(v) else v
-        if v:
-            return str(v)
-    return "?"
-
-
 def run_lvs(gds: Path, cdl: Path, run_dir: Path, top=DESIGN) -> Step:
-    """The kit's run_lvs.py in deep mode. It exits 0 on a mismatch: the verdict is its
-    'Comparison mode: PASS' line and every pair of the lvsdb cross-reference matching."""
-    import klayout.db as kdb
-    fresh_dir(run_dir)
-    cmd = [python_exe(), kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py"), f"--layout={gds}",
-           f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    proc, secs = _run(cmd, run_dir, run_dir.parent / f"{run_dir.name}.log", run_dir)
-    said_pass = "Comparison mode: PASS (netlists match)" in proc.stdout
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        return Step("lvs", False, f"run_lvs.py exit {proc.returncode}, no .lvsdb in {run_dir}", secs)
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(dbs[0]))
-    xref = lvs.xref()
-    counts, bad = {}, []
-    ok_status = kdb.NetlistCrossReference.Match
-    for cp in xref.each_circuit_pair():
-        cname = _name(cp.first() or cp.second())
-        if cp.status() != ok_status:
-            bad.append(f"circuit {cname}: {cp.status()}")
-        for kind, each in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
-                           ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
-            for p in each(cp):
-                counts[kind] = counts.get(kind, 0) + 1
-                if p.status() != ok_status:
-                    label = _name(p.first() or p.second())
-                    bad.append(f"{kind} {label} in {cname}: {p.status()}")
-    data = {"counts": counts, "bad": bad, "said_pass": said_pass, "seconds": secs}
+    """The kit's run_lvs.py in deep mode, judged as every LVS of the project (lvs.kit_lvs)."""
+    start = time.time()
+    bad = lvs.kit_lvs(gds, cdl, top, run_dir)
+    secs = time.time() - start
+    counts = lvs.lvsdb_counts(run_dir / f"{Path(gds).stem}.lvsdb")
+    data = {"counts": counts, "bad": bad, "seconds": secs}
+    if bad or not counts:
+        return Step("lvs", False, f"{len(bad)} mismatches: {'; '.join(bad[:4])} ({run_dir})", secs, data)
     summary = ", ".join(f"{v} {k}s" for k, v in counts.items())
-    if not said_pass or bad or not counts:
-        return Step("lvs", False, f"{'no PASS line' if not said_pass else 'PASS line'}, {len(bad)} unmatched: "
-                    f"{'; '.join(bad[:4])} ({run_dir})", secs, data)
     return Step("lvs", True, f"netlists match ({summary}; {secs:.0f} s)", secs, data)
 
 

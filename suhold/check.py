@@ -1,8 +1,7 @@
 """python -m suhold check CELL...: every sign-off step of a cell, one line each; any miss fails."""
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import drc, lef, lvs, pex, sim, spice, xor
+from . import drc, lef, lvs, sim, spice, xor
 from .cells import all_cells, get_cell
 from .kit import BUILD, SuholdError
 from .layout import build_gds

@@ -94,7 +94,7 @@ def _cell_section(cell):
            "| figure | " + " | ".join(head) + " |", "|---" * (len(head) + 1) + "|"]
     for key, label, fmt in rows:
         out.append(f"| {label} | " + " | ".join(fmt.format(col[key]) if col else NOT_RUN for col in cols) + " |")
-    out += ["", f"Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):"]
+    out += ["", "Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):"]
     for i, c in enumerate(corners):
         notes = KIT_NOTES_CKQ.get(ref, {}).get(c.name)
         got = cols[2 + i]

@@ -25,14 +25,19 @@ def count_items(lyrdb: Path) -> dict:
 
 def kit_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 1) -> dict:
     """Violations per rule from the kit's deck (no density rules: they belong to a filled chip)."""
+    return count_items(kit_drc_report(gds, topcell, run_dir, mp))
+
+
+def kit_drc_report(gds: Path, topcell: str, run_dir: Path, mp: int = 1) -> Path:
+    """Runs the kit's run_drc.py (mp parts, as many density threads) and returns its report."""
     run_dir = fresh_dir(run_dir)
     deck = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    run([python_exe(), deck, f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-         f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"], run_dir, "run_drc.log", check=False)
+    run([python_exe(), deck, f"--path={Path(gds).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir}",
+         f"--mp={mp}", f"--density_thr={mp}", "--no_density"], run_dir, "run_drc.log", check=False)
     reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise SuholdError(f"run_drc.py wrote no report for {topcell} (see {run_dir}/run_drc.log)")
-    return count_items(reports[0])
+    return reports[0]
 
 
 def template_drc(gds: Path, topcell: str, run_dir: Path) -> dict:

@@ -1,7 +1,6 @@
 """LEF views generated from the layout: size from prBoundary, pins from Metal1.pin shapes named
 by their Metal1.text labels, the rest of Metal1 as OBS. And the check that a LEF still lies on
 the layout's pin shapes."""
-import re
 from pathlib import Path
 
 import klayout.db as db

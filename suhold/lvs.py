@@ -24,6 +24,19 @@ def kit_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> list:
     return verdict + lvsdb_mismatches(lvsdb)
 
 
+def lvsdb_counts(lvsdb: Path) -> dict:
+    """How many nets, devices, pins and subcircuits the cross-reference pairs."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    counts = {}
+    for cp in xref.each_circuit_pair():
+        for kind, pairs in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                            ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
+            counts[kind] = counts.get(kind, 0) + sum(1 for _ in pairs)
+    return counts
+
+
 def lvsdb_mismatches(lvsdb: Path) -> list:
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .cells import Cell
-from .kit import BUILD, SuholdError, fresh_dir, run
+from .kit import SuholdError, fresh_dir, run
 from . import spice
 
 PERIOD = 2e-9     # s

@@ -3,7 +3,6 @@ error line and leaves what was built before."""
 import json
 import re
 import subprocess
-from pathlib import Path
 
 from suhold.kit import ROOT, kit_path
 
