@@ -80,13 +80,13 @@ Conditions: S left floating in hold (GATE at its hold level) with D at the oppos
 | utilisation (cell area / core area) | 25.7 % |
 | worst slack typ: setup / hold | 0.32 / 0.21 ns |
 | worst slack slow: setup / hold | 0.37 / 0.33 ns |
-| flow time | 91 s on 4 cores |
+| flow time | 67 s on 4 cores |
 
 | check | result |
 |---|---|
-| flow | PASS: routed GDS in 91 s on 4 cores |
-| drc | PASS: 0 violations in 6_final_suhold_block_full.lyrdb (97 s) |
-| lvs | PASS: netlists match (204 nets, 76 devices, 55 pins, 126 subcircuits; 15 s) |
+| flow | PASS: routed GDS in 67 s on 4 cores |
+| drc | PASS: 0 violations in 6_final_suhold_block_full.lyrdb (68 s) |
+| lvs | PASS: netlists match (204 nets, 76 devices, 55 pins, 126 subcircuits; 8 s) |
 | sta | PASS: worst slack typ setup 0.32 / hold 0.21 ns, slow setup 0.37 / hold 0.33 ns; 6 latches timed |
 | glsim | PASS: 2000 cycles, 5988 compares, 0 mismatches, seed 20261216 |
 
