@@ -3,13 +3,22 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import drc, lef, lvs, sim, spice, xor
 from .cells import all_cells, get_cell
-from .kit import BUILD, SuholdError
+from .kit import BUILD, ROOT, SuholdError, replace_file
 from .layout import build_gds
 
+REPORTS = ROOT / "reports"
 
-def _line(ok, step, detail):
-    print(f"{'PASS' if ok else 'FAIL'}  {step:<22} {detail}", flush=True)
-    return ok
+
+class Steps:
+    """The lines of one cell's check, printed as they come and kept for its report."""
+
+    def __init__(self):
+        self.lines = []
+
+    def __call__(self, ok, step, detail):
+        self.lines.append(f"{'PASS' if ok else 'FAIL'}  {step:<22} {detail}")
+        print(self.lines[-1], flush=True)
+        return ok
 
 
 def _rules(counts):
@@ -17,13 +26,23 @@ def _rules(counts):
 
 
 def check_cell(name: str) -> bool:
-    cell = get_cell(name)
+    """Runs every step of one cell; its lines also go to reports/check_<cell>.txt."""
+    step = Steps()
+    try:
+        return _check(get_cell(name), step)
+    finally:
+        if step.lines:      # a run stopped before its first step (no kit, say) leaves the last report
+            replace_file(REPORTS / f"check_{name}.txt", "\n".join(step.lines) + "\n")
+
+
+def _check(cell, step) -> bool:
+    name = cell.name
     runs = BUILD / "runs" / "check" / name
     gds = build_gds(name)
-    ok = _line(True, "draw", str(gds.relative_to(BUILD.parent)))
+    ok = step(True, "draw", str(gds.relative_to(BUILD.parent)))
 
     found = drc.template_drc(gds, name, runs / "template")
-    ok &= _line(not found, "template DRC", _rules(found) or "boundary, site grid, rails, pins, labels, ties: clean")
+    ok &= step(not found, "template DRC", _rules(found) or "boundary, site grid, rails, pins, labels, ties: clean")
 
     abut_gds = runs / "abutment.gds"
     abut_gds.parent.mkdir(parents=True, exist_ok=True)
@@ -32,35 +51,35 @@ def check_cell(name: str) -> bool:
         alone = pool.submit(drc.kit_drc, gds, name, runs / "drc")
         array = pool.submit(drc.kit_drc, abut_gds, abut_top, runs / "drc_abutment")
         alone, array = alone.result(), array.result()
-    ok &= _line(not alone, "kit DRC (cell)", _rules(alone) or "run_drc.py --no_density: 0 errors")
-    ok &= _line(not array, "kit DRC (abutment)", _rules(array) or
+    ok &= step(not alone, "kit DRC (cell)", _rules(alone) or "run_drc.py --no_density: 0 errors")
+    ok &= step(not array, "kit DRC (abutment)", _rules(array) or
                 f"self, flipped in x, mirrored row, beside {drc.ABUT_KIT_CELL}: 0 errors")
 
     misses = lvs.kit_lvs(gds, cell.cdl_path, name, runs / "lvs")
-    ok &= _line(not misses, "kit LVS", "; ".join(misses[:3]) or f"matches {cell.cdl_path.name}")
+    ok &= step(not misses, "kit LVS", "; ".join(misses[:3]) or f"matches {cell.cdl_path.name}")
 
     try:
         dut = spice.dut(cell, "pex")
-        ok &= _line(True, "Magic extraction", f"{len(cell.subckt.devices)} devices matched to the CDL, C parasitics kept")
+        ok &= step(True, "Magic extraction", f"{len(cell.subckt.devices)} devices matched to the CDL, C parasitics kept")
     except SuholdError as e:
-        return _line(False, "Magic extraction", str(e)) and False
+        return step(False, "Magic extraction", str(e))
     for corner in spice.CORNERS:
         bad = sim.functional_mismatches(dut, corner, runs / f"sim_{corner}")
         c = spice.CORNERS[corner]
-        ok &= _line(not bad, f"ngspice pex {corner}", "; ".join(bad[:2]) or
+        ok &= step(not bad, f"ngspice pex {corner}", "; ".join(bad[:2]) or
                     f"{len(sim.vectors(cell))} vectors match {cell.model_path.name} ({c.lib}, {c.vdd} V, {c.temp:g} C)")
 
     equal = xor.equal_kit_cells(gds, name)
-    ok &= _line(not equal, "XOR vs kit cells", ", ".join(equal) or
+    ok &= step(not equal, "XOR vs kit cells", ", ".join(equal) or
                 f"Activ, GatPoly, Metal1 differ from all {xor.kit_cell_count()} kit cells")
 
     committed = lef.LEF_DIR / f"{name}.lef"
     if not committed.exists():
-        ok &= _line(False, "LEF", f"{committed.relative_to(BUILD.parent)} is missing")
+        ok &= step(False, "LEF", f"{committed.relative_to(BUILD.parent)} is missing")
     else:
         same = committed.read_text() == lef.lef_text(cell, gds)
         on_shapes = lef.check_lef(cell, committed, gds)
-        ok &= _line(same and not on_shapes, "LEF", "; ".join(on_shapes) or
+        ok &= step(same and not on_shapes, "LEF", "; ".join(on_shapes) or
                     ("equals the regenerated LEF" if same else "differs from the regenerated LEF"))
     print(f"{'PASS' if ok else 'FAIL'}  {name}", flush=True)
     return ok

@@ -100,7 +100,11 @@ def _cell_section(cell):
         got = cols[2 + i]
         mine = f"{got['G_rise']:.0f}/{got['G_fall']:.0f}" if got else NOT_RUN
         out.append(f"- {c.name}: this bench {mine}, KIT-NOTES {'/'.join(map(str, notes)) if notes else 'none'}")
-    out += ["", *_qcrit(cell.name), "", *_retention(cell.name), ""]
+    out += ["", *_included(f"Sign-off ({cell.name}; filled by `python -m suhold check`)",
+                           REPORTS / f"check_{cell.name}.txt", code=True),
+            "", *_qcrit(cell.name), "",
+            *_included(f"Retention ({cell.name}, slow; filled by `python -m suhold qcrit`)",
+                       REPORTS / f"retention_{cell.name}_slow.txt"), ""]
     return out
 
 
@@ -119,10 +123,12 @@ def _qcrit(name):
     return out
 
 
-def _retention(name):
-    p = REPORTS / f"retention_{name}_slow.txt"
-    text = p.read_text().strip() if p.exists() else NOT_RUN
-    return [f"### Retention ({name}, slow; filled by another driver)", "", text]
+def _included(title, path, code=False):
+    """A short report of another driver, as it stands."""
+    text = path.read_text().strip() if path.exists() else NOT_RUN
+    if code and path.exists():
+        text = f"```\n{text}\n```"
+    return [f"### {title}", "", text]
 
 
 def datasheet_text():

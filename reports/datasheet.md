@@ -27,6 +27,21 @@ Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q ri
 - typ: this bench 204/207, KIT-NOTES 204/207
 - slow: this bench 304/312, KIT-NOTES 304/312
 
+### Sign-off (su_dynlat_1; filled by `python -m suhold check`)
+
+```
+PASS  draw                   build/cells/su_dynlat_1.gds
+PASS  template DRC           boundary, site grid, rails, pins, labels, ties: clean
+PASS  kit DRC (cell)         run_drc.py --no_density: 0 errors
+PASS  kit DRC (abutment)     self, flipped in x, mirrored row, beside sg13g2_inv_1: 0 errors
+PASS  kit LVS                matches su_dynlat_1.cdl
+PASS  Magic extraction       8 devices matched to the CDL, C parasitics kept
+PASS  ngspice pex typ        32 vectors match su_dynlat_1.v (mos_tt, 1.2 V, 25 C)
+PASS  ngspice pex slow       32 vectors match su_dynlat_1.v (mos_ss, 1.08 V, 125 C)
+PASS  XOR vs kit cells       Activ, GatPoly, Metal1 differ from all 84 kit cells
+PASS  LEF                    equals the regenerated LEF
+```
+
 ### Critical charge per node (su_dynlat_1; filled by `python -m suhold qcrit`)
 
 typ (from reports/qcrit_su_dynlat_1_typ.tsv):
@@ -60,7 +75,7 @@ slow (from reports/qcrit_su_dynlat_1_slow.tsv):
 | sg13g2_dlhq_1:qint | 1 | 6.793 | 5 | 50 |
 
 
-### Retention (su_dynlat_1, slow; filled by another driver)
+### Retention (su_dynlat_1, slow; filled by `python -m suhold qcrit`)
 
 su_dynlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): 10.4 us (held 1, the worse; held 0: >1000 us).
 Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
