@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import ROOT, SuholdError
+from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
 
 CELLS_DIR = ROOT / "cells"
 RAILS = ("VDD", "VSS")
@@ -147,6 +147,24 @@ class Cell:
     @property
     def outputs(self):
         return [p for p, k in self.pin_directions.items() if k == "output"]
+
+
+class KitCell(Cell):
+    """A kit standard cell, read from the kit's CDL, with the pin roles of a latch."""
+
+    @property
+    def cdl_path(self) -> Path:
+        text = stdcell("cdl", "sg13g2_stdcell.cdl").read_text()
+        m = re.search(rf"^\.SUBCKT {self.name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
+        if not m:
+            raise SuholdError(f"{self.name} is not in the kit's CDL")
+        path = BUILD / "kitcells" / f"{self.name}.cdl"
+        replace_file(path, m.group(0) + "\n")
+        return path
+
+    @property
+    def meta(self) -> dict:
+        return {"enable": "GATE", "data": "D", "output": "Q", "hold": {"GATE": 0}}
 
 
 def all_cells():

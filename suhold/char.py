@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty, spice
-from .cells import Cell, all_cells, get_cell, parse_cdl
-from .kit import BUILD, ROOT, SuholdError, fresh_dir, replace_file, stdcell
+from .cells import Cell, KitCell, all_cells, get_cell
+from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
 
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263)   # ns, 20-80 %: points of the kit's own index
 LOADS = (0.001, 0.01, 0.0648, 0.18)       # pF
@@ -214,13 +214,7 @@ def lef_area(name: str) -> float:
 
 def kit_dut(name: str) -> spice.Dut:
     """The kit's CDL of one cell as a Dut (M cards turned into X cards)."""
-    text = stdcell("cdl", "sg13g2_stdcell.cdl").read_text()
-    m = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS\b", text, re.S | re.M | re.I)
-    if not m:
-        raise SuholdError(f"no .SUBCKT {name} in the kit's CDL")
-    path = fresh_dir(spice.runs_dir("kitcdl", name)) / f"{name}.cdl"
-    path.write_text(m.group(0) + "\n")
-    return spice.subckt_dut(Cell(name), parse_cdl(path), "cdl")
+    return spice.dut(KitCell(name), "cdl")
 
 
 def _bench(cell: Cell, dut_, corner, tag, storage, dynamic):

@@ -35,8 +35,8 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .cells import Cell
-from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
+from .cells import Cell, KitCell
+from .kit import ROOT, SuholdError, replace_file
 
 T_HOLD = 1.0e-9       # enable edge into hold
 T_DFLIP = 1.5e-9      # retention bench: D moves to the opposite value
@@ -60,24 +60,6 @@ def parse_quantity(text: str, what: str) -> float:
     if not m or float(m.group(1)) <= 0:
         raise SuholdError(f"malformed {what} '{text}': a positive number such as 20f expected")
     return float(m.group(1)) * _SUFFIX[m.group(2)]
-
-
-class KitCell(Cell):
-    """A kit standard cell, read from the kit's CDL, with the pin roles of a latch."""
-
-    @property
-    def cdl_path(self) -> Path:
-        text = stdcell("cdl", "sg13g2_stdcell.cdl").read_text()
-        m = re.search(rf"^\.SUBCKT {self.name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
-        if not m:
-            raise SuholdError(f"{self.name} is not in the kit's CDL")
-        path = BUILD / "kitcells" / f"{self.name}.cdl"
-        replace_file(path, m.group(0) + "\n")
-        return path
-
-    @property
-    def meta(self) -> dict:
-        return {"enable": "GATE", "data": "D", "output": "Q", "hold": {"GATE": 0}}
 
 
 @dataclass(frozen=True)
