@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from .kit import ROOT, SuholdError, fresh_dir, kit_path, python_exe, run, stdcell
-from .layout import klayout
+from .kit import ROOT, SuholdError, fresh_dir, kit_path, python_exe, run
+from .layout import kit_layout, klayout, read_cell
 
 ABUT_KIT_CELL = "sg13g2_inv_1"
 
@@ -53,16 +53,10 @@ def abutment_array(gds: Path, cell_name: str, out: Path) -> str:
     """Writes a GDS whose top cell holds two rows: in each, the cell, the cell flipped in x and
     the kit cell ABUT_KIT_CELL (read from the kit at run time); the second row mirrored so that
     the rows share VDD. Returns the top cell's name."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    ours = layout.cell(cell_name)
-    if ours is None:
-        raise SuholdError(f"{gds} has no cell {cell_name}")
-    kit_layout = db.Layout()
-    kit_layout.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
-    kit_src = kit_layout.cell(ABUT_KIT_CELL)
+    layout, ours = read_cell(gds, cell_name)
+    kit = kit_layout()
     kit_cell = layout.create_cell(ABUT_KIT_CELL)
-    kit_cell.copy_tree(kit_src)
+    kit_cell.copy_tree(kit.cell(ABUT_KIT_CELL))
     top_name = f"abut_{cell_name}"
     top = layout.create_cell(top_name)
     w = ours.bbox_per_layer(layout.layer(189, 4)).width()

@@ -1,9 +1,11 @@
-"""Drawing cells: runs the KLayout Ruby macro macros/su_cell.rb."""
+"""Drawing cells (the KLayout Ruby macro macros/su_cell.rb) and reading drawn or kit layouts."""
 import os
 import shutil
 from pathlib import Path
 
-from .kit import BUILD, ROOT, SuholdError, fresh_dir, run
+import klayout.db as db
+
+from .kit import BUILD, ROOT, SuholdError, fresh_dir, run, stdcell
 
 
 def klayout() -> str:
@@ -23,3 +25,20 @@ def build_gds(name: str, out: Path = None) -> Path:
         msg = [l for l in proc.stdout.splitlines() if "error" in l.lower()] or proc.stdout.splitlines()[-1:]
         raise SuholdError(msg[0] if msg else f"su_cell.rb failed on {name}")
     return out
+
+
+def read_cell(gds: Path, name: str) -> tuple:
+    """(layout, cell) of the named cell of a GDS file."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise SuholdError(f"{gds} has no cell {name}")
+    return layout, cell
+
+
+def kit_layout() -> db.Layout:
+    """The kit's sg13g2_stdcell GDS, read at run time."""
+    layout = db.Layout()
+    layout.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    return layout

@@ -7,6 +7,7 @@ import klayout.db as db
 
 from .cells import Cell
 from .kit import ROOT, SuholdError, replace_file
+from .layout import read_cell
 
 LEF_DIR = ROOT / "views" / "lef"
 GDS_LAYERS = {"Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "prBoundary": (189, 4)}
@@ -30,11 +31,7 @@ def _boxes(region):
 
 def read_pins(gds: Path, cell_name: str) -> tuple:
     """Returns (width, height, {pin: [boxes]}, obs boxes), all in dbu of 1 nm."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell_name)
-    if top is None:
-        raise SuholdError(f"{gds} has no cell {cell_name}")
+    layout, top = read_cell(gds, cell_name)
     if layout.dbu != 0.001:
         raise SuholdError(f"{gds}: database unit {layout.dbu}, 0.001 expected")
     bnd = _region(layout, top, "prBoundary").bbox()

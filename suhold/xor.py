@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .kit import SuholdError, stdcell
+from .layout import kit_layout, read_cell
 
 XOR_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 BOUNDARY = (189, 4)
@@ -27,14 +27,9 @@ def _normalised_layers(layout, cell, rot):
 
 def equal_kit_cells(gds: Path, cell_name: str) -> list:
     """Kit cells (with orientation) whose Activ, GatPoly and Metal1 all XOR to nothing against ours."""
-    ours_layout = db.Layout()
-    ours_layout.read(str(gds))
-    ours = ours_layout.cell(cell_name)
-    if ours is None:
-        raise SuholdError(f"{gds} has no cell {cell_name}")
+    ours_layout, ours = read_cell(gds, cell_name)
     mine = _normalised_layers(ours_layout, ours, db.Trans.R0)
-    kit = db.Layout()
-    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    kit = kit_layout()
     equal = []
     for cell in kit.each_cell():
         if cell.is_empty():
@@ -47,6 +42,5 @@ def equal_kit_cells(gds: Path, cell_name: str) -> list:
 
 
 def kit_cell_count() -> int:
-    kit = db.Layout()
-    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    kit = kit_layout()
     return sum(1 for c in kit.each_cell() if not c.is_empty())
