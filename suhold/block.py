@@ -276,17 +276,18 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, top=DESIGN) -> Step:
 # ---------------------------------------------------------------------------------------------
 # STA
 
-def run_sta(flow: Flow, run_dir: Path) -> Step:
-    """OpenSTA on the routed netlist and its SPEF, kit Liberty plus ours, corners typ and slow.
-    Passes when setup and hold slack are >= 0 at both corners and every one of our instances is
-    a timed latch (a path ends at its D and one passes through its Q)."""
+def run_sta(flow: Flow, run_dir: Path, sdc: Path = None) -> Step:
+    """OpenSTA on the routed netlist and its SPEF, kit Liberty plus ours, corners typ and slow,
+    under the flow's final SDC unless sdc is given. Passes when setup and hold slack are >= 0 at
+    both corners and every one of our instances is a timed latch (a path ends at its D and one
+    passes through its Q)."""
     fresh_dir(run_dir)
     ours = [c.name for c in all_cells()]
     lines = [f"define_corners {' '.join(CORNERS)}"]
     for c in CORNERS:
         lines += [f"read_liberty -corner {c} {kit_lib(c)}", f"read_liberty -corner {c} {project_libs(c)}"]
     lines += [f"read_verilog {flow.file('6_final.v')}", f"link_design {DESIGN}",
-              f"read_sdc {flow.file('6_final.sdc')}"]
+              f"read_sdc {sdc or flow.file('6_final.sdc')}"]
     lines += [f"read_spef -corner {c} {flow.file('6_final.spef')}" for c in CORNERS]
     lines += ["set ours [get_cells -filter {" + " || ".join(f"ref_name == {n}" for n in ours) + "} *]",
               'puts "OURS [llength $ours]"',

@@ -59,7 +59,7 @@ def _check(cell, step) -> bool:
     ok &= step(not misses, "kit LVS", "; ".join(misses[:3]) or f"matches {cell.cdl_path.name}")
 
     try:
-        dut = spice.dut(cell, "pex")
+        dut = spice.dut(cell, "pex", gds)
         ok &= step(True, "Magic extraction", f"{len(cell.subckt.devices)} devices matched to the CDL, C parasitics kept")
     except SuholdError as e:
         return step(False, "Magic extraction", str(e))

@@ -3,18 +3,36 @@ from pathlib import Path
 
 import klayout.db as db
 
+from suhold.layout import read_cell
+
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
          "Metal1.text": (8, 25), "NWell": (31, 0), "prBoundary": (189, 4)}
 
 
 def load(gds: Path, cell: str):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.cell(cell)
+    return read_cell(gds, cell)
 
 
 def shapes(layout, cell, name):
     return cell.shapes(layout.layer(*LAYER[name]))
+
+
+def cut(layout, cell, name, box):
+    """Removes box from every shape of a layer."""
+    layer = shapes(layout, cell, name)
+    region = db.Region(layer) - db.Region(box)
+    layer.clear()
+    layer.insert(region)
+
+
+def erase_labels(layout, cell, text):
+    labels = shapes(layout, cell, "Metal1.text")
+    for s in [s for s in labels.each() if s.text_string == text]:
+        labels.erase(s)
+
+
+def add_label(layout, cell, text, x, y):
+    shapes(layout, cell, "Metal1.text").insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
 
 def um_box(x1, y1, x2, y2):

@@ -3,6 +3,7 @@ reuse its outputs: a routed netlist with one latch's D and GATE swapped must fai
 gate-level simulation, a schematic without one latch must fail LVS."""
 import re
 
+import klayout.db as db
 import pytest
 
 from suhold import block
@@ -55,6 +56,34 @@ def test_glsim_catches_swapped_d_gate(run):
     st = block.run_glsim(bad, TEST_DIR / "damage" / "glsim_swapped")
     assert not st.ok, f"swapping D and GATE of {inst} went unnoticed: {st.line()}"
     assert st.data.get("mismatches", 0) > 0, st.line()
+
+
+def test_sta_catches_an_output_delay_beyond_the_cycle(run):
+    """Every output due 4.9 ns into a 5 ns cycle: no path can meet it."""
+    assert run.step("sta").ok
+    text = run.flow.file("6_final.sdc").read_text()
+    tight, n = re.subn(r"set_output_delay 1\.0000 ", "set_output_delay 4.9000 ", text)
+    assert n == 8
+    bad = TEST_DIR / "damage" / "tight.sdc"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(tight)
+    st = block.run_sta(run.flow, TEST_DIR / "damage" / "sta_tight", sdc=bad)
+    assert not st.ok and "slack" in st.detail, st.line()
+
+
+def test_drc_catches_a_metal1_space_in_the_routed_gds(run):
+    """Two Metal1 boxes 0.1 um apart in the die margin (M1.b is 0.18 um)."""
+    assert run.step("drc").ok
+    layout = db.Layout()
+    layout.read(str(run.flow.file("6_final.gds")))
+    m1 = layout.top_cell().shapes(layout.layer(8, 0))
+    m1.insert(db.Box(5000, 5000, 6000, 6000))
+    m1.insert(db.Box(6100, 5000, 7100, 6000))
+    bad = TEST_DIR / "damage" / "spaced_6_final.gds"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(bad))
+    st = block.run_drc(bad, TEST_DIR / "damage" / "drc_spaced")
+    assert not st.ok and st.data["by_rule"].get("M1.b") == 1, st.line()
 
 
 def test_lvs_catches_removed_latch(run):

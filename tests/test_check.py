@@ -1,15 +1,16 @@
 """The sign-off of su_dynlat_1, and each of its checks catching a damaged copy."""
+import re
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
-from helpers import load, save, shapes, um_box
+from helpers import add_label, cut, erase_labels, load, save, shapes, um_box
 from suhold import drc, lef, lvs, sim, spice, xor
 from suhold.cells import get_cell, parse_cdl
-from suhold.kit import ROOT, SuholdError, stdcell
-from suhold.layout import build_gds
+from suhold.kit import ROOT, SuholdError
+from suhold.layout import build_gds, kit_layout
 
 CELL = "su_dynlat_1"
 
@@ -68,13 +69,37 @@ def test_lvs_catches_d_and_gate_swapped(gds, tmp_path):
     assert _lvs(layout, tmp_path)
 
 
-def test_lvs_catches_the_storage_node_cut(gds, tmp_path):
+def _cut_storage_node(gds):
+    """A copy of the layout with the S wire to the output inverter's gate pad cut."""
     layout, top = load(gds, CELL)
-    m1 = shapes(layout, top, "Metal1")
-    region = db.Region(m1) - db.Region(um_box(2.05, 1.2, 2.2, 1.7))   # the S wire to the g4 pad
-    m1.clear()
-    m1.insert(region)
-    assert _lvs(layout, tmp_path)
+    cut(layout, top, "Metal1", um_box(2.05, 1.2, 2.2, 1.7))
+    return layout
+
+
+def test_lvs_catches_the_storage_node_cut(gds, tmp_path):
+    assert _lvs(_cut_storage_node(gds), tmp_path)
+
+
+def test_extraction_catches_the_storage_node_cut(gds, tmp_path):
+    bad = save(_cut_storage_node(gds), tmp_path / f"{CELL}.gds")
+    with pytest.raises(SuholdError, match="does not match the CDL"):
+        spice.dut(get_cell(CELL), "pex", bad)
+
+
+def test_abutment_catches_a_well_tie_short_of_the_boundary(gds, tmp_path):
+    """The VDD tie's Activ stopped 0.09 um inside each side: clean alone (its contacts keep
+    their enclosure), but 0.18 um from the next cell's tie in a row, below Act.b (0.21)."""
+    layout, top = load(gds, CELL)
+    act = shapes(layout, top, "Activ")
+    tie = next(s for s in act.each() if s.bbox().top == 3930)
+    w = tie.bbox().width() / 1000
+    act.erase(tie)
+    act.insert(um_box(0.09, 3.63, w - 0.09, 3.93))
+    bad = save(layout, tmp_path / f"{CELL}.gds")
+    assert drc.kit_drc(bad, CELL, tmp_path / "drc") == {}
+    array = tmp_path / "abutment.gds"
+    top_name = drc.abutment_array(bad, CELL, array)
+    assert "Act.b" in drc.kit_drc(array, top_name, tmp_path / "drc_abutment")
 
 
 def test_simulation_catches_d_and_gate_swapped(tmp_path):
@@ -83,43 +108,53 @@ def test_simulation_catches_d_and_gate_swapped(tmp_path):
     assert sim.functional_mismatches(dut, "typ", tmp_path)
 
 
-@pytest.mark.parametrize("damage, category", [
-    ("label", "TPL.label.vdd"), ("width", "TPL.site"), ("nwell", "TPL.nwell"), ("rail", "TPL.rail.vss"),
-    ("tie", "TPL.tie.vss"), ("pinlabel", "TPL.pin.label")])
-def test_template_deck_catches(gds, tmp_path, damage, category):
+def _boundary(layout, top, *boxes):
+    b = shapes(layout, top, "prBoundary")
+    b.clear()
+    for box in boxes:
+        b.insert(box)
+
+
+WIDTH, HEIGHT = 3.36, 3.78
+# One damage per finding of the template deck: finding -> what is done to a copy of the cell.
+TEMPLATE_DAMAGE = {
+    "TPL.boundary": lambda ly, c: _boundary(ly, c, um_box(0, 0, WIDTH, HEIGHT), um_box(0, 0, 0.48, HEIGHT)),
+    "TPL.origin": lambda ly, c: _boundary(ly, c, um_box(0.48, 0, WIDTH + 0.48, HEIGHT)),
+    "TPL.height": lambda ly, c: _boundary(ly, c, um_box(0, 0, WIDTH, HEIGHT + 0.48)),
+    "TPL.site": lambda ly, c: _boundary(ly, c, um_box(0, 0, WIDTH - 0.24, HEIGHT)),
+    "TPL.rail.vss": lambda ly, c: cut(ly, c, "Metal1", um_box(1.0, -0.22, 1.2, 0.0)),
+    "TPL.rail.vdd": lambda ly, c: cut(ly, c, "Metal1", um_box(1.0, 3.9, 1.2, 4.0)),
+    "TPL.rail.vss.pin": lambda ly, c: cut(ly, c, "Metal1.pin", um_box(0, -0.3, 0.48, 0.3)),
+    "TPL.rail.vdd.pin": lambda ly, c: cut(ly, c, "Metal1.pin", um_box(0, 3.5, 0.48, 4.0)),
+    "TPL.pin.metal1": lambda ly, c: cut(ly, c, "Metal1", um_box(2.7, 2.0, 3.1, 2.2)),
+    "TPL.pin.label": lambda ly, c: erase_labels(ly, c, "D"),
+    "TPL.pin.labels": lambda ly, c: add_label(ly, c, "QN", 2.9, 2.5),
+    "TPL.label.pin": lambda ly, c: add_label(ly, c, "D", 1.9, 2.0),
+    "TPL.label.vss": lambda ly, c: erase_labels(ly, c, "VSS"),
+    "TPL.label.vdd": lambda ly, c: erase_labels(ly, c, "VDD"),
+    "TPL.tie.vss": lambda ly, c: cut(ly, c, "Activ", um_box(-1, -0.2, 10, 0.2)),
+    "TPL.tie.vdd": lambda ly, c: cut(ly, c, "Cont", um_box(-1, 3.6, 10, 3.96)),
+    "TPL.nwell": lambda ly, c: shapes(ly, c, "NWell").clear(),
+    "TPL.nwell.pmos": lambda ly, c: cut(ly, c, "NWell", um_box(-1, 1.7, 1.0, 3.4)),
+    "TPL.nwell.tie": lambda ly, c: cut(ly, c, "NWell", um_box(-1, 3.45, 10, 4.2)),
+}
+
+
+def test_every_template_finding_has_a_damage():
+    deck = (ROOT / "macros" / "su_template.drc").read_text()
+    assert set(re.findall(r'output\("(TPL\.[\w.]+)"', deck)) == set(TEMPLATE_DAMAGE)
+
+
+@pytest.mark.parametrize("category", sorted(TEMPLATE_DAMAGE))
+def test_template_deck_catches(gds, tmp_path, category):
     layout, top = load(gds, CELL)
-    if damage == "label":
-        for s in list(shapes(layout, top, "Metal1.text").each()):
-            if s.text_string == "VDD":
-                shapes(layout, top, "Metal1.text").erase(s)
-    elif damage == "width":
-        b = shapes(layout, top, "prBoundary")
-        box = next(iter(b.each())).bbox()
-        b.clear()
-        b.insert(db.Box(box.left, box.bottom, box.right - 240, box.top))
-    elif damage == "nwell":
-        shapes(layout, top, "NWell").clear()
-    elif damage == "rail":
-        m1 = shapes(layout, top, "Metal1")
-        region = db.Region(m1) - db.Region(um_box(1.0, -0.22, 1.2, 0.0))
-        m1.clear()
-        m1.insert(region)
-    elif damage == "tie":
-        act = shapes(layout, top, "Activ")
-        region = db.Region(act) - db.Region(um_box(-1, -0.2, 10, 0.2))
-        act.clear()
-        act.insert(region)
-    elif damage == "pinlabel":
-        for s in list(shapes(layout, top, "Metal1.text").each()):
-            if s.text_string == "D":
-                shapes(layout, top, "Metal1.text").erase(s)
+    TEMPLATE_DAMAGE[category](layout, top)
     found = drc.template_drc(save(layout, tmp_path / "bad.gds"), CELL, tmp_path / "tpl")
     assert category in found, found
 
 
 def test_xor_finds_a_copied_kit_cell(tmp_path):
-    kit = db.Layout()
-    kit.read(str(stdcell("gds", "sg13g2_stdcell.gds")))
+    kit = kit_layout()
     out = db.Layout()
     copy = out.create_cell("su_copied_1")
     copy.copy_tree(kit.cell("sg13g2_dlhq_1"))
