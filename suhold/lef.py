@@ -1,6 +1,7 @@
 """LEF views generated from the layout: size from prBoundary, pins from Metal1.pin shapes named
-by their Metal1.text labels, the rest of Metal1 as OBS. And the check that a LEF still lies on
-the layout's pin shapes."""
+by their Metal1.text labels, the rest of Metal1 as OBS, antenna gate areas from the CDL and
+output diffusion areas from the layout. And the check that a LEF still lies on the layout's pin
+shapes."""
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +11,8 @@ from .kit import ROOT, SuholdError, replace_file
 from .layout import read_cell
 
 LEF_DIR = ROOT / "views" / "lef"
-GDS_LAYERS = {"Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "prBoundary": (189, 4)}
+GDS_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+              "Metal1.text": (8, 25), "prBoundary": (189, 4)}
 
 
 def _region(layout, top, name):
@@ -53,6 +55,25 @@ def read_pins(gds: Path, cell_name: str) -> tuple:
     return bnd.width(), bnd.height(), pins, obs
 
 
+def diffusion_areas(gds: Path, cell_name: str) -> dict:
+    """Source/drain Activ area (um2) of each labelled net: Activ outside GatPoly, joined to
+    Metal1 through Cont (the antenna diffusion of a pin)."""
+    layout, top = read_cell(gds, cell_name)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layer = {n: l2n.make_polygon_layer(layout.layer(*GDS_LAYERS[n]), n) for n in ("Activ", "GatPoly", "Cont", "Metal1")}
+    labels = l2n.make_text_layer(layout.layer(*GDS_LAYERS["Metal1.text"]), "labels")
+    sd = layer["Activ"] - layer["GatPoly"]
+    l2n.register(sd, "sd")
+    for a, b in (("Metal1", labels), ("Metal1", "Cont"), ("Cont", sd), ("Cont", "GatPoly")):
+        l2n.connect(layer[a], layer[b] if isinstance(b, str) else b)
+    for r in (sd, layer["GatPoly"], layer["Metal1"]):
+        l2n.connect(r)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell_name)
+    return {net.name: l2n.shapes_of_net(net, sd, True).area() * layout.dbu ** 2
+            for net in circuit.each_net() if net.name}
+
+
 def _um(v):
     s = f"{v / 1000:.3f}".rstrip("0").rstrip(".")
     return s if s not in ("-0", "") else "0"
@@ -64,6 +85,7 @@ def lef_text(cell: Cell, gds: Path) -> str:
     gate_area = {}
     for d in cell.subckt.devices:
         gate_area[d.g] = gate_area.get(d.g, 0.0) + d.w * d.l
+    diff_area = diffusion_areas(gds, cell.name)
     out = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
            f"  SIZE {_um(width)} BY {_um(height)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     for name in sorted(pins):
@@ -76,6 +98,8 @@ def lef_text(cell: Cell, gds: Path) -> str:
             if dirs[name] == "input" and name in gate_area:
                 out += ["    ANTENNAMODEL OXIDE1 ;",
                         f"      ANTENNAGATEAREA {gate_area[name]:.4f} LAYER Metal1 ;"]
+            elif dirs[name] == "output" and diff_area.get(name):
+                out.append(f"    ANTENNADIFFAREA {diff_area[name]:.4f} LAYER Metal1 ;")
         else:
             raise SuholdError(f"{cell.name}: layout pin {name} is not a port of {cell.model_path.name}")
         out += ["    PORT", "      LAYER Metal1 ;"]

@@ -194,3 +194,20 @@ def test_malformed_cdl_is_one_clear_error(tmp_path, text, why):
     path.write_text(text)
     with pytest.raises(SuholdError, match=why):
         parse_cdl(path)
+
+
+def test_lef_diffusion_area_agrees_with_magic(gds, tmp_path):
+    """The output's antenna diffusion, from KLayout's connectivity, equals the drain and source
+    areas (ad, as) that Magic gives the devices on that net."""
+    from suhold.pex import extract
+    cell = get_cell(CELL)
+    magic = 0.0
+    for line in extract(cell, gds, tmp_path / "pex").read_text().splitlines():
+        w = line.split()
+        if w and w[0].startswith("X"):
+            p = dict(x.split("=", 1) for x in w[6:])
+            for term, key in ((w[1], "ad"), (w[3], "as")):
+                if term == "Q":
+                    magic += float(p[key][:-1]) * (1e-3 if p[key].endswith("f") else 1.0)
+    assert magic > 0
+    assert lef.diffusion_areas(gds, CELL)["Q"] == pytest.approx(magic, rel=1e-3)

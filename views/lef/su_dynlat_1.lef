@@ -32,6 +32,7 @@ MACRO su_dynlat_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.77 0.5 3.03 3.1 ;
