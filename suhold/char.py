@@ -16,7 +16,7 @@ import numpy as np
 from . import liberty, spice
 from .cells import Cell, KitCell, all_cells, get_cell
 from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
-from .layout import read_cell
+from .layout import boundary_box, read_cell
 
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263)   # ns, 20-80 %: points of the kit's own index
 LOADS = (0.001, 0.01, 0.0648, 0.18)       # pF
@@ -197,7 +197,7 @@ def constraint(b: Bench, kind, new, d_slew, g_slew, name):
 def gds_area(cell: Cell) -> float:
     """um2 of the prBoundary (189/4) of the cell's drawn GDS (built by spice.dut)."""
     ly, top = read_cell(BUILD / "cells" / f"{cell.name}.gds", cell.name)
-    box = top.bbox_per_layer(ly.find_layer(189, 4))
+    box = boundary_box(ly, top)
     if box.empty():
         raise SuholdError(f"{cell.name}: no prBoundary (189/4) in its GDS")
     return box.width() * ly.dbu * box.height() * ly.dbu

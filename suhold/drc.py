@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from .kit import ROOT, SuholdError, fresh_dir, kit_path, python_exe, run
-from .layout import kit_layout, klayout, read_cell
+from .layout import boundary_box, kit_layout, klayout, read_cell
 
 ABUT_KIT_CELL = "sg13g2_inv_1"
 
@@ -59,9 +59,9 @@ def abutment_array(gds: Path, cell_name: str, out: Path) -> str:
     kit_cell.copy_tree(kit.cell(ABUT_KIT_CELL))
     top_name = f"abut_{cell_name}"
     top = layout.create_cell(top_name)
-    w = ours.bbox_per_layer(layout.layer(189, 4)).width()
-    kw = kit_cell.bbox_per_layer(layout.layer(189, 4)).width()
-    h = ours.bbox_per_layer(layout.layer(189, 4)).height()
+    box = boundary_box(layout, ours)
+    w, h = box.width(), box.height()
+    kw = boundary_box(layout, kit_cell).width()
     for row in range(2):
         for cell, x, flip_x in ((ours, 0, False), (ours, 2 * w, True), (kit_cell, 2 * w, False),
                                 (ours, 2 * w + kw, False)):

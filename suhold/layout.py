@@ -7,6 +7,10 @@ import klayout.db as db
 
 from .kit import BUILD, ROOT, SuholdError, fresh_dir, run, stdcell
 
+# The kit's layer names and GDS layer/datatype (KIT-NOTES; macros/suhold_draw.rb draws with the same).
+KIT_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+              "Metal1.text": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4)}
+
 
 def klayout() -> str:
     exe = shutil.which("klayout")
@@ -35,6 +39,12 @@ def read_cell(gds: Path, name: str) -> tuple:
     if cell is None:
         raise SuholdError(f"{gds} has no cell {name}")
     return layout, cell
+
+
+def boundary_box(layout, cell) -> db.Box:
+    """The cell's prBoundary box (dbu); empty if it has none."""
+    li = layout.find_layer(*KIT_LAYERS["prBoundary"])
+    return cell.bbox_per_layer(li) if li is not None else db.Box()
 
 
 def kit_layout() -> db.Layout:

@@ -8,15 +8,13 @@ import klayout.db as db
 
 from .cells import Cell
 from .kit import ROOT, SuholdError, replace_file
-from .layout import read_cell
+from .layout import KIT_LAYERS, boundary_box, read_cell
 
 LEF_DIR = ROOT / "views" / "lef"
-GDS_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-              "Metal1.text": (8, 25), "prBoundary": (189, 4)}
 
 
 def _region(layout, top, name):
-    li = layout.find_layer(*GDS_LAYERS[name])
+    li = layout.find_layer(*KIT_LAYERS[name])
     if li is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(li)).merged()
@@ -36,9 +34,9 @@ def read_pins(gds: Path, cell_name: str) -> tuple:
     layout, top = read_cell(gds, cell_name)
     if layout.dbu != 0.001:
         raise SuholdError(f"{gds}: database unit {layout.dbu}, 0.001 expected")
-    bnd = _region(layout, top, "prBoundary").bbox()
+    bnd = boundary_box(layout, top)
     pins_region = _region(layout, top, "Metal1.pin")
-    texts = layout.find_layer(*GDS_LAYERS["Metal1.text"])
+    texts = layout.find_layer(*KIT_LAYERS["Metal1.text"])
     pins = {}
     for poly in pins_region.each_merged():
         names = set()
@@ -60,8 +58,8 @@ def diffusion_areas(gds: Path, cell_name: str) -> dict:
     Metal1 through Cont (the antenna diffusion of a pin)."""
     layout, top = read_cell(gds, cell_name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layer = {n: l2n.make_polygon_layer(layout.layer(*GDS_LAYERS[n]), n) for n in ("Activ", "GatPoly", "Cont", "Metal1")}
-    labels = l2n.make_text_layer(layout.layer(*GDS_LAYERS["Metal1.text"]), "labels")
+    layer = {n: l2n.make_polygon_layer(layout.layer(*KIT_LAYERS[n]), n) for n in ("Activ", "GatPoly", "Cont", "Metal1")}
+    labels = l2n.make_text_layer(layout.layer(*KIT_LAYERS["Metal1.text"]), "labels")
     sd = layer["Activ"] - layer["GatPoly"]
     l2n.register(sd, "sd")
     for a, b in (("Metal1", labels), ("Metal1", "Cont"), ("Cont", sd), ("Cont", "GatPoly")):

@@ -4,21 +4,21 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import kit_layout, read_cell
+from .layout import KIT_LAYERS, boundary_box, kit_layout, read_cell
 
-XOR_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
-BOUNDARY = (189, 4)
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 ORIENTATIONS = (db.Trans.R0, db.Trans.M0, db.Trans.M90, db.Trans.R180)
 
 
 def _normalised_layers(layout, cell, rot):
     """The cell's XOR layers, turned and moved so that its boundary starts at the origin."""
     regions = {}
-    for name, (ln, dt) in XOR_LAYERS.items():
-        li = layout.find_layer(ln, dt)
+    for name in XOR_LAYERS:
+        li = layout.find_layer(*KIT_LAYERS[name])
         regions[name] = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
-    bli = layout.find_layer(*BOUNDARY)
-    box = cell.bbox_per_layer(bli) if bli is not None else cell.bbox()
+    box = boundary_box(layout, cell)
+    if box.empty():
+        box = cell.bbox()
     t = db.Trans(rot, db.Vector(0, 0))
     moved = box.transformed(t)
     t = db.Trans(db.Vector(-moved.left, -moved.bottom)) * t

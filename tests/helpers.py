@@ -3,10 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from suhold.layout import read_cell
-
-LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-         "Metal1.text": (8, 25), "NWell": (31, 0), "prBoundary": (189, 4)}
+from suhold.layout import KIT_LAYERS, read_cell
 
 
 def load(gds: Path, cell: str):
@@ -14,7 +11,7 @@ def load(gds: Path, cell: str):
 
 
 def shapes(layout, cell, name):
-    return cell.shapes(layout.layer(*LAYER[name]))
+    return cell.shapes(layout.layer(*KIT_LAYERS[name]))
 
 
 def cut(layout, cell, name, box):

@@ -8,6 +8,7 @@ import pytest
 
 from suhold import block
 from suhold.kit import BUILD
+from suhold.layout import KIT_LAYERS
 
 TEST_DIR = BUILD / "block" / "pytest"
 
@@ -76,7 +77,7 @@ def test_drc_catches_a_metal1_space_in_the_routed_gds(run):
     assert run.step("drc").ok
     layout = db.Layout()
     layout.read(str(run.flow.file("6_final.gds")))
-    m1 = layout.top_cell().shapes(layout.layer(8, 0))
+    m1 = layout.top_cell().shapes(layout.layer(*KIT_LAYERS["Metal1"]))
     m1.insert(db.Box(5000, 5000, 6000, 6000))
     m1.insert(db.Box(6100, 5000, 7100, 6000))
     bad = TEST_DIR / "damage" / "spaced_6_final.gds"

@@ -52,7 +52,7 @@ def _lvs(layout, tmp_path):
 
 def test_lvs_catches_the_only_contact_of_a_node_removed(gds, tmp_path):
     layout, top = load(gds, CELL)
-    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    activ = db.Region(shapes(layout, top, "Activ"))
     poly_conts = [s for s in shapes(layout, top, "Cont").each()
                   if activ.interacting(db.Region(s.bbox())).is_empty()]
     gn = max(poly_conts, key=lambda s: s.bbox().center().y)   # the GN pad, highest in the band
