@@ -139,10 +139,43 @@ module Suhold
       cont(x, y)
     end
 
-    # Metal1 with its pin shape and its label: a pin of the cell.
-    def pin(name, x1, y1, x2, y2, label_at: nil)
-      rect("Metal1", x1, y1, x2, y2)
-      rect("Metal1.pin", x1, y1, x2, y2)
+    # A horizontal Metal1 wire of the minimum width centred on y, from x1 to x2 (its ends).
+    def hwire(y, x1, x2)
+      w = rules.m1_width / 2
+      rect("Metal1", x1, y - w, x2, y + w)
+    end
+
+    # A vertical Metal1 wire of the minimum width centred on x, from y1 to y2 (its ends).
+    def vwire(x, y1, y2)
+      w = rules.m1_width / 2
+      rect("Metal1", x - w, y1, x + w, y2)
+    end
+
+    # A contact at (x, y) with Metal1 around it, its endcap enclosure on the axis given
+    # (:x or :y); a wire that ends on the contact from the other axis needs no more.
+    def landed_cont(x, y, endcap)
+      c = rules.cont_size / 2
+      e = c + rules.m1_endcap_cont
+      cont(x, y)
+      endcap == :x ? rect("Metal1", x - e, y - c, x + e, y + c) : rect("Metal1", x - c, y - e, x + c, y + e)
+    end
+
+    # A contact on diffusion tied to a rail by a Metal1 tab of endcap width, which leaves the
+    # lanes on the far side of the contact free: rail :vdd (tab up) or :vss (tab down).
+    def rail_tab(x, y, rail)
+      e = rules.cont_size / 2 + rules.m1_endcap_cont
+      c = rules.cont_size / 2
+      cont(x, y)
+      rail == :vdd ? rect("Metal1", x - e, y - c, x + e, rules.cell_height) : rect("Metal1", x - e, 0, x + e, y + c)
+    end
+
+    # Metal1 with its pin shape and its label: a pin of the cell. More boxes of the same pin
+    # (drawn on Metal1 and Metal1.pin, not labelled again) come in `more`.
+    def pin(name, x1, y1, x2, y2, label_at: nil, more: [])
+      [[x1, y1, x2, y2], *more].each do |b|
+        rect("Metal1", *b)
+        rect("Metal1.pin", *b)
+      end
       lx, ly = label_at || [(x1 + x2) / 2.0, (y1 + y2) / 2.0]
       text = RBA::Text.new(name, RBA::Trans.new(dbu(snap(lx)), dbu(snap(ly))))
       text.size = 200
