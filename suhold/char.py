@@ -43,7 +43,7 @@ class Bench:
     enable: str
     output: str
     storage: str       # storage node: must end near a rail in setup and hold trials
-    dynamic: bool      # leakage in hold: storage node clamped (dynamic) or a .nodeset (static)
+    hold_nodes: tuple  # nodes left floating in hold: clamped for leakage (none: a .nodeset)
     tag: str           # first part of the run folders
 
     def run_dir(self, name):
@@ -123,37 +123,40 @@ def _op(b: Bench, body, name, probes):
     return {p: float(vals[p.lower()]) for p in probes}
 
 
-def leakage(b: Bench, state, s_level=None):
-    """Leakage power (pW) of a state (D, GATE, Q): from the supply and, for a dynamic latch in
-    hold, from a source that clamps the storage node at its level (the power a keeper would
-    need; it also settles the stack nodes that a transient takes microseconds to settle); a
-    static latch in hold gets a .nodeset of Q and its storage node instead.
-    Returns (pW, storage node voltage)."""
+def leakage(b: Bench, state, levels=None):
+    """Leakage power (pW) of a state (D, GATE, Q): from the supply and, in hold, from sources
+    that clamp the nodes the cell leaves floating (b.hold_nodes) at the levels they were
+    written to: the power a keeper would need, measured before the nodes drift (a floating
+    node's own .op level is where leakage takes it after milliseconds, not the held state).
+    A cell with no floating node gets a .nodeset of Q and its storage node in hold instead.
+    Returns (pW, {node: voltage}) with the hold nodes' (or the storage node's) voltages."""
     d, g, qv = state
     vdd = b.corner.vdd
-    extra, probes = "", ["i(vvdd)", f"v({b.output})"]
-    if g == 0 and b.dynamic:
-        extra = f"vclamp xdut.{b.storage} 0 dc {s_level:.6g}\n"
-        probes.append("i(vclamp)")
+    watched = b.hold_nodes or (b.storage,)
+    extra, probes = "", ["i(vvdd)", f"v({b.output})"] + [f"v(xdut.{n})" for n in watched]
+    if g == 0 and b.hold_nodes:
+        extra = "".join(f"vclamp{k} xdut.{n} 0 dc {levels[n]:.6g}\n" for k, n in enumerate(b.hold_nodes))
+        probes += [f"i(vclamp{k})" for k in range(len(b.hold_nodes))]
     elif g == 0:
-        extra = f".nodeset v({b.output})={qv * vdd:.6g} v(xdut.{b.storage})={s_level:.6g}\n"
-    probes.append(f"v(xdut.{b.storage})")
+        extra = f".nodeset v({b.output})={qv * vdd:.6g} v(xdut.{b.storage})={levels[b.storage]:.6g}\n"
     body = b.body(source("d", b.data, d, vdd=vdd), source("g", b.enable, g, vdd=vdd), POINT_LOAD, extra)
     r = _op(b, body, f"leak_{d}{g}{qv}", probes)
     if abs(r[f"v({b.output})"] - qv * vdd) > 0.1 * vdd:
         raise SuholdError(f"{b.dut.cell.name}: state D={d} GATE={g} Q={qv} does not hold at {b.corner.name}")
-    power = -vdd * r["i(vvdd)"] - (s_level if b.dynamic and g == 0 else 0.0) * r.get("i(vclamp)", 0.0)
-    return power * 1e12, r[f"v(xdut.{b.storage})"]
+    power = -vdd * r["i(vvdd)"]
+    if g == 0 and b.hold_nodes:
+        power -= sum(levels[n] * r[f"i(vclamp{k})"] for k, n in enumerate(b.hold_nodes))
+    return power * 1e12, {n: r[f"v(xdut.{n})"] for n in watched}
 
 
 def leakage_states(b: Bench, pool):
-    """{(D, GATE, Q): pW}. The transparent states run first: they give the storage node's
-    level for each Q, at which the hold states clamp it (rounded to its rail)."""
+    """{(D, GATE, Q): pW}. The transparent states run first: they give the levels written for
+    each Q, at which the hold states clamp the floating nodes (or set the storage node)."""
     open_ = [s for s in LEAK_STATES if s[1] == 1]
     res = dict(zip(open_, pool.map(lambda s: leakage(b, s), open_)))
-    level = {s[2]: b.corner.vdd if v > b.corner.vdd / 2 else 0.0 for s, (_, v) in res.items()}
+    levels = {s[2]: v for s, (_, v) in res.items()}
     held = [s for s in LEAK_STATES if s[1] == 0]
-    res.update(zip(held, pool.map(lambda s: leakage(b, s, level[s[2]]), held)))
+    res.update(zip(held, pool.map(lambda s: leakage(b, s, levels[s[2]]), held)))
     return {s: res[s][0] for s in LEAK_STATES}
 
 
@@ -216,16 +219,16 @@ def kit_dut(name: str) -> spice.Dut:
     return spice.dut(KitCell(name), "cdl")
 
 
-def _bench(cell: Cell, dut_, corner, tag, storage, dynamic):
+def _bench(cell: Cell, dut_, corner, tag, storage, hold_nodes):
     meta = cell.meta
     if meta.get("kind") != "latch":
         raise SuholdError(f"{cell.name}: char knows latch cells only (cell.toml kind = {meta.get('kind')!r})")
-    return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], storage, dynamic, tag)
+    return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], storage, tuple(hold_nodes), tag)
 
 
 def characterise(cell: Cell, corner, pool, tag="char") -> dict:
     """The figures of one cell at one corner, on its extracted netlist."""
-    b = _bench(cell, spice.dut(cell, "pex"), corner, tag, cell.meta["storage_node"], True)
+    b = _bench(cell, spice.dut(cell, "pex"), corner, tag, cell.meta["storage_node"], cell.meta["hold_nodes"])
     grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
     tim = dict(zip(grid, pool.map(lambda ij: timing_run(b, SLEWS[ij[0]], LOADS[ij[1]],
                                                         f"tim_{ij[0]}{ij[1]}"), grid)))
@@ -257,7 +260,7 @@ def reference(cell: Cell, corner, pool, tag="char") -> dict:
     name = cell.meta["reference"]
     if name not in REF_STORAGE:
         raise SuholdError(f"{cell.name}: no storage node known for its reference {name} (char.REF_STORAGE)")
-    b = _bench(cell, kit_dut(name), corner, tag, REF_STORAGE[name], False)
+    b = _bench(cell, kit_dut(name), corner, tag, REF_STORAGE[name], ())
     tim = timing_run(b, POINT_SLEW, POINT_LOAD, "tim_point")
     keys = [(kind, new) for kind in ("setup", "hold") for new in (1, 0)]
     cons = pool.map(lambda k: constraint(b, k[0], k[1], POINT_SLEW, POINT_SLEW, f"{k[0]}{k[1]}_point"),
@@ -282,7 +285,7 @@ def run_char(corner_name, cell_names=None, lib_dir=LIB_DIR, tag="char", with_ref
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         data = [characterise(c, corner, pool, tag) for c in cells]
         if with_reference:
-            for c in cells:
+            for c in {c.meta["reference"]: c for c in cells}.values():    # each reference once
                 ref = reference(c, corner, pool, tag)
                 replace_file(REF_DIR / f"ref_{ref['name']}_{corner.name}.json", json.dumps(ref, indent=1))
     out = lib_path(corner.name, lib_dir)
@@ -348,6 +351,9 @@ def char_command(args) -> int:
     if lib_path("typ").exists():
         replace_file(VERILOG, verilog_text())
         print(f"wrote {VERILOG.relative_to(ROOT)}")
+        from .targets import UNMET, write_unmet
+        write_unmet(lib_path("typ"))
+        print(f"wrote {UNMET.relative_to(ROOT)}")
     else:
         print(f"{VERILOG.relative_to(ROOT)} not written: it needs views/lib/suhold_typ.lib (char --corner typ)")
     from .datasheet import DATASHEET, write_datasheet

@@ -100,6 +100,7 @@ def _cell_section(cell):
         got = cols[2 + i]
         mine = f"{got['G_rise']:.0f}/{got['G_fall']:.0f}" if got else NOT_RUN
         out.append(f"- {c.name}: this bench {mine}, KIT-NOTES {'/'.join(map(str, notes)) if notes else 'none'}")
+    out += ["", *_targets(cell, cols[0])]
     out += ["", *_included(f"Sign-off ({cell.name}; filled by `python -m suhold check`)",
                            REPORTS / f"check_{cell.name}.txt", code=True),
             "", *_qcrit(cell.name), "",
@@ -108,8 +109,26 @@ def _cell_section(cell):
     return out
 
 
+def _targets(cell, typ):
+    """The cell's targets (cell.toml) against its typ figures; unmet ones are also in unmet.md."""
+    from .targets import evaluate, target_figures
+    if not cell.meta.get("targets"):
+        return [f"Targets: none set for {cell.name}."]
+    if typ is None:
+        return [f"Targets: {NOT_RUN}."]
+    out = ["| target | limit | measured (typ, extracted) | |", "|---|---|---|---|"]
+    for tg in evaluate(cell, target_figures(typ)):
+        out.append(f"| {tg.figure} | <= {tg.limit:.1f} {tg.unit} ({tg.rule}) | {tg.measured:.1f} {tg.unit} | "
+                   f"{'met' if tg.met else 'NOT MET (reports/unmet.md)'} |")
+    return out
+
+
 def _qcrit(name):
-    out = [f"### Critical charge per node ({name}; filled by `python -m suhold qcrit`)", ""]
+    out = [f"### Critical charge per node ({name}; filled by `python -m suhold qcrit`)", "",
+           "In hold, every internal node struck toward the rail opposite its level, whatever its "
+           "diffusions touch: a node on p+ only (or n+ only) is also struck the way no particle can "
+           "move it, so its lower figure may be unphysical. The paper's 1 pC is 1000 fC, the top of "
+           "the search.", ""]
     for corner in ("typ", "slow"):
         p = REPORTS / f"qcrit_{name}_{corner}.tsv"
         if not p.exists():
@@ -138,12 +157,13 @@ def datasheet_text():
            f"{POINT_SLEW * 1e3:g} ps (20-80 %, linear ramp), load {POINT_LOAD * 1e3:g} fF, delays 50 % to 50 %;"
            f" setup and hold at {POINT_SLEW * 1e3:g} ps on D and GATE (index points "
            f"of {', '.join(f'{s:g}' for s in CON_SLEWS)} ns), on the passing side of a 14-step bisection, "
-           "with Q within 10 % of its rail and a dynamic node within 10 % of a rail.",
+           "with Q within 10 % of its rail and the storage node (cell.toml storage_node) within 10 % of a rail.",
            "Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: "
            "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, "
            "KIT-NOTES). Kit Liberty: its tables interpolated at the same point.",
-           "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; a dynamic "
-           "node in hold is clamped at its rail and the clamp's power counted. Pin capacitance: the charge an "
+           "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; in hold the "
+           "nodes a cell leaves floating (cell.toml hold_nodes) are clamped at the level they were written to "
+           "and the clamps' power counted. Pin capacitance: the charge an "
            "input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other "
            "input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).", ""]
     for cell in cells:

@@ -264,7 +264,7 @@ def qcrit_command(args) -> int:
     def text(t):
         return f">{RETENTION_TSTOP * 1e6:g} us" if math.isinf(t) else f"{t * 1e6:.3g} us"
     worst = min(range(2), key=lambda h: kept[h])
-    node = cell.meta.get("storage_node", "the storage node")
+    node = " or ".join(cell.meta["hold_nodes"])
     line = (f"{cell.name} retention at {c.name} ({c.lib}, {c.vdd:g} V, {c.temp:g} C, {dut_.view} netlist): "
             f"{text(kept[worst])} (held {worst}, the worse; held {1 - worst}: {text(kept[1 - worst])}).\n"
             f"Conditions: {node} left floating in hold ({cell.meta['enable']} at its hold level) with "
