@@ -13,11 +13,11 @@ export VERILOG_FILES = $(SUHOLD_ROOT)/block/suhold_block.v
 export SDC_FILE      = $(SUHOLD_ROOT)/block/constraint.sdc
 
 # The project's cells: never picked by synthesis or the resizer, only instantiated.
-export ADDITIONAL_LEFS      = $(SUHOLD_ROOT)/views/lef/su_dynlat_1.lef
+export ADDITIONAL_LEFS      = $(SUHOLD_ROOT)/views/lef/su_dynlat_1.lef $(SUHOLD_ROOT)/views/lef/su_sehlat_1.lef
 export ADDITIONAL_GDS       = $(SUHOLD_GDS)
 export ADDITIONAL_TYP_LIBS  = $(SUHOLD_LIB_DIR)/suhold_typ.lib
 export ADDITIONAL_SLOW_LIBS = $(SUHOLD_LIB_DIR)/suhold_slow.lib
-export DONT_USE_CELLS      += su_dynlat_1
+export DONT_USE_CELLS      += su_dynlat_1 su_sehlat_1
 
 # Core 105 um square; the power ring (core offset 4.5 um, two 5 um rings) lies in the 20 um
 # margin inside the die.

@@ -1,6 +1,6 @@
 // Gate-level simulation of suhold_block against its RTL.
 // dut: the routed netlist (module suhold_block); gold: the RTL, compiled as suhold_block_ref with
-// its latches as su_dynlat_1_ref (the functional model under another name), so that the
+// each latch cell as <cell>_ref (its functional model under another name), so that the
 // reference does not depend on the netlist or on the cell model the netlist is simulated with.
 // Fixed seed; outputs are compared three times a cycle: before phi rises, while phi is high
 // and before clk rises. Prints one line "GLSIM cycles=... compares=... mismatches=..." and more.

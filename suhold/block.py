@@ -347,7 +347,7 @@ def run_sta(flow: Flow, run_dir: Path, sdc: Path = None) -> Step:
 
 def run_glsim(netlist: Path, run_dir: Path, cycles=GL_CYCLES, seed=GL_SEED) -> Step:
     """Icarus: the routed netlist with the kit's cell models and ours, against the RTL (renamed
-    suhold_block_ref, its latches su_dynlat_1_ref: the functional models under other names)."""
+    suhold_block_ref, each of our cells <cell>_ref: the functional models under other names)."""
     fresh_dir(run_dir)
     ours = all_cells()
     ref = BLOCK_DIR.joinpath(f"{DESIGN}.v").read_text()
@@ -446,7 +446,8 @@ def report_text(res: BlockRun) -> str:
     lines += ["| figure | value |", "|---|---|"]
     if s:
         lines += [f"| cells (without fill) | {s['cells']} ({s['fill']} fill cells besides) |",
-                  f"| su_dynlat_1 instances | {s['ours']} |",
+                  f"| our instances | {s['ours']}: " + ", ".join(f"{m} {n}" for m, n in sorted(s["masters"].items())
+                                                         if m in {c.name for c in all_cells()}) + " |",
                   f"| cell area | {s['area']:.0f} um2 |",
                   f"| core / die | {s['core'][0]:.1f} x {s['core'][1]:.1f} um / {s['die'][0]:.0f} x {s['die'][1]:.0f} um |",
                   f"| utilisation (cell area / core area) | {100 * s['util']:.1f} % |"]

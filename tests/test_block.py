@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from suhold import block
+from suhold.cells import all_cells
 from suhold.kit import BUILD
 from suhold.layout import KIT_LAYERS
 
@@ -29,7 +30,10 @@ def test_step_passes(run, step):
 
 def test_block_figures(run):
     assert run.stats is not None
-    assert 4 <= run.stats["ours"] <= 8
+    ours = {c.name for c in all_cells()}
+    used = {m: n for m, n in run.stats["masters"].items() if m in ours}
+    assert set(used) == ours and all(n >= 3 for n in used.values()), used
+    assert run.stats["ours"] == sum(used.values()) <= 12
     assert run.stats["cells"] <= 300
     assert run.stats["core"][0] >= 100 and run.stats["core"][1] >= 100
     assert run.step("sta").data["ours"] == run.stats["ours"]
