@@ -39,3 +39,33 @@ def um_box(x1, y1, x2, y2):
 def save(layout, out: Path) -> Path:
     layout.write(str(out))
     return out
+
+
+class LvsXref:
+    """Where the nets and devices of the schematic lie in the layout, read from the .lvsdb of
+    a clean run of the kit's LVS (so that a damage test finds its target by name)."""
+
+    def __init__(self, lvsdb: Path):
+        self.lvs = db.LayoutVsSchematic()
+        self.lvs.read(str(lvsdb))
+        xref = self.lvs.xref()
+        self.circuit = next(iter(xref.each_circuit_pair()))
+        self.nets = {p.second().name: p.first() for p in xref.each_net_pair(self.circuit) if p.first() and p.second()}
+        self.devices = {p.second().name: p.first() for p in xref.each_device_pair(self.circuit)
+                        if p.first() and p.second()}
+
+    def contacts(self, net: str) -> list:
+        """The contact boxes (dbu) of a schematic net: its shapes that are 0.16 um squares."""
+        boxes = []
+        for name in self.lvs.layer_names():
+            for poly in self.lvs.shapes_of_net(self.nets[net], self.lvs.layer_by_name(name), True).each():
+                b = poly.bbox()
+                if poly.is_box() and b.width() == b.height() == 160:
+                    boxes.append(b)
+        return sorted(set((b.left, b.bottom, b.right, b.top) for b in boxes))
+
+    def device_points(self, prefix: str) -> list:
+        """Layout positions (dbu) of the schematic devices whose names start with prefix (the
+        deck merges parallel fingers into the first)."""
+        return [db.Point(round(d.trans.disp.x * 1000), round(d.trans.disp.y * 1000))
+                for name, d in self.devices.items() if name.upper().startswith(prefix.upper())]

@@ -1,4 +1,5 @@
-"""The sign-off of su_dynlat_1, and each of its checks catching a damaged copy."""
+"""The sign-off of every cell, and each check catching a damaged copy of su_dynlat_1 (the
+damage special to su_sehlat_1 is in test_sehlat.py)."""
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import pytest
 
 from helpers import add_label, cut, erase_labels, load, save, shapes, um_box
 from suhold import drc, lef, lvs, sim, spice, xor
-from suhold.cells import get_cell, parse_cdl
+from suhold.cells import all_cells, get_cell, parse_cdl
 from suhold.kit import ROOT, SuholdError
 from suhold.layout import build_gds, kit_layout
 
@@ -20,8 +21,9 @@ def gds(tmp_path_factory):
     return build_gds(CELL, tmp_path_factory.mktemp("gds") / f"{CELL}.gds")
 
 
-def test_check_command_passes_every_step():
-    proc = subprocess.run([sys.executable, "-m", "suhold", "check", CELL], cwd=ROOT,
+@pytest.mark.parametrize("cell", [c.name for c in all_cells()])
+def test_check_command_passes_every_step(cell):
+    proc = subprocess.run([sys.executable, "-m", "suhold", "check", cell], cwd=ROOT,
                           capture_output=True, text=True)
     print(proc.stdout, proc.stderr)
     assert proc.returncode == 0

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from suhold import char, liberty, spice
-from suhold.cells import get_cell
+from suhold.cells import all_cells, get_cell
 from suhold.kit import BUILD, ROOT
 
 CELL = "su_dynlat_1"
@@ -35,8 +35,8 @@ def test_committed_liberty_matches_a_fresh_run(fresh, corner):
     assert liberty.compare(lib, fresh[corner]) == []
 
 
-def gate_q(lib, kind):
-    return [t for t in lib.one("cell", CELL).one("pin", "Q").all("timing")
+def gate_q(lib, kind, cell=CELL):
+    return [t for t in lib.one("cell", cell).one("pin", "Q").all("timing")
             if t.get("related_pin") == "GATE"][0].one(kind).table()
 
 
@@ -53,14 +53,15 @@ def test_damaged_liberty_is_caught(fresh):
     assert len(bad) == 1 and "related_pin=GATE" in bad[0] and "cell_rise" in bad[0], bad
 
 
-def test_gate_to_q_rise_matches_an_independent_bench(tmp_path):
+@pytest.mark.parametrize("cell", [c.name for c in all_cells()])
+def test_gate_to_q_rise_matches_an_independent_bench(tmp_path, cell):
     """GATE->Q cell_rise at (0.0966 ns, 0.01 pF) from ngspice's own PULSE sources and .meas:
     GATE closes with D = 0, D rises in hold, GATE opens."""
-    _, _, v = gate_q(committed("typ"), "cell_rise")
+    _, _, v = gate_q(committed("typ"), "cell_rise", cell)
     i1, i2 = list(char.SLEWS), list(char.LOADS)
     table = v[i1.index(0.0966), i2.index(0.01)]
     c = spice.corner("typ")
-    dut = spice.dut(get_cell(CELL), "pex")
+    dut = spice.dut(get_cell(cell), "pex")
     edge = 0.0966 / 0.6                           # ns, 0-100 % of a 20-80 % slew of 96.6 ps
     deck = f"""* independent GATE->Q bench
 .lib cornerMOSlv.lib {c.lib}

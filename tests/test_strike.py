@@ -47,19 +47,27 @@ def test_unknown_node_is_one_error_line():
         assert n in err[0]
 
 
-def test_committed_qcrit_of_s_is_reproduced():
-    tsv = (ROOT / "reports" / f"qcrit_{CELL}_slow.tsv").read_text().splitlines()
+def _same_qcrit(got, want):
+    """Equal bounds ('>1000') or figures within 5 %."""
+    if want[0] in "<>" or got[0] in "<>":
+        return got == want
+    return abs(float(got) - float(want)) <= 0.05 * float(want)
+
+
+@pytest.mark.parametrize("cell, node", [(CELL, "S"), ("su_sehlat_1", "NDH")])
+def test_committed_qcrit_is_reproduced(cell, node):
+    tsv = (ROOT / "reports" / f"qcrit_{cell}_slow.tsv").read_text().splitlines()
     head = tsv[0].split("\t")
     assert head == ["node", "held", "qcrit_fC", "tr_ps", "tf_ps"]
-    rows = {int(r[1]): r for r in (l.split("\t") for l in tsv[1:]) if r[0] == "S"}
+    rows = {int(r[1]): r for r in (l.split("\t") for l in tsv[1:]) if r[0] == node}
     assert sorted(rows) == [0, 1]
     c = spice.corner("slow")
-    dut_ = spice.dut(get_cell(CELL), "pex")
-    jobs = [(dut_, c, "S", h, float(rows[h][3]) * 1e-12, float(rows[h][4]) * 1e-12) for h in (0, 1)]
+    dut_ = spice.dut(get_cell(cell), "pex")
+    jobs = [(dut_, c, node, h, float(rows[h][3]) * 1e-12, float(rows[h][4]) * 1e-12) for h in (0, 1)]
     with ProcessPoolExecutor(max_workers=strike.WORKERS) as pool:
         fresh = list(pool.map(strike.qcrit_job, jobs))
     for h, got in zip((0, 1), fresh):
-        assert abs(float(got) - float(rows[h][2])) <= 0.05 * float(rows[h][2]), (h, got, rows[h])
+        assert _same_qcrit(got, rows[h][2]), (h, got, rows[h])
 
 
 def damaged_dut():

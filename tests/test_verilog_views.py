@@ -38,19 +38,20 @@ def test_view_is_what_char_writes_now():
     assert TEXT == char.verilog_text()
 
 
-def test_latch_function_under_iverilog(tmp_path):
+@pytest.mark.parametrize("cell", [c.name for c in all_cells()])
+def test_latch_function_under_iverilog(tmp_path, cell):
     """Transparent while GATE = 1, holds while GATE = 0; the D->Q typ delay shows in the
     simulation as the specify block sets it."""
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is not on PATH"
     typ = liberty.read(char.lib_path("typ"))
-    d_rise = float(f"{char.point(typ, 'su_dynlat_1', 'D', 'cell_rise'):.6g}")
+    d_rise = float(f"{char.point(typ, cell, 'D', 'cell_rise'):.6g}")
     tb = tmp_path / "tb.v"
     tb.write_text("""`timescale 1ns/1ps
 module tb;
   reg d = 0, g = 1;
   wire q;
-  su_dynlat_1 dut (.D(d), .GATE(g), .Q(q));
+  CELL dut (.D(d), .GATE(g), .Q(q));
   realtime t0;
   initial begin
     #5 d = 1; t0 = $realtime;
@@ -60,7 +61,7 @@ module tb;
     $finish;
   end
 endmodule
-""")
+""".replace("CELL", cell))
     exe = tmp_path / "sim"
     subprocess.run([iverilog, "-gspecify", "-o", exe, char.VERILOG, tb], check=True, cwd=tmp_path)
     out = subprocess.run(["vvp", exe], text=True, capture_output=True, check=True, cwd=tmp_path).stdout

@@ -7,7 +7,7 @@
 #   O  output stage   VDD |s| DH |s| VDD |DH| Q    split gates: P1 (PDH) over N1 (NDH); Q = !DH
 #   S  restore stacks PDH |NDH| PS |Q| VSS over NDH |PDH| NS |Q| VDD, at the right edge
 #
-# Routing plan. Rows: big devices span the full row (N 0.48..1.12, P 2.06..3.38) and
+# Routing plan. Rows: big devices span the full row (N 0.48..1.12, P 2.06..3.30) and
 # carry single contacts on fixed levels, so that Metal1 lanes pass over them: in the P row
 # the walls (drains tied P to N) contact at yP0 and go down, VDD tabs contact at yV and go
 # up, which leaves two highways yA and yB free across the whole cell. In the band between
@@ -30,21 +30,28 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   enc = c + r.activ_enc_cont          # contact centre to Activ end
   pad = c + r.poly_enc_cont           # contact centre to poly pad edge
 
-  # Rows and levels (y).
-  n_bot, n_top = 0.48, 1.12           # N devices, W = 0.64
-  p_bot, p_top = 2.06, 3.30           # P devices, W = 1.24 (pSD.i: pSD 0.30 beyond the gate)
-  p_vdd = 3.38                        # VDD source columns rise above the gates to reach y_v
-  y_ns, y_nd = 0.63, 0.97             # N contacts: VSS tabs and lane, walls and lane
-  l1, l2 = 1.35, 1.84                 # band: poly and Metal1
-  y_p0, y_a, y_b, y_v = 2.21, 2.55, 2.89, 3.23
+  # Rows and levels (y), from the rule table. One Metal1 lane to the next is a pitch.
+  pitch = r.m1_width + r.m1_space
+  n_bot = r.tie_psd_half_height + r.psd_nfet_space   # N gates clear of the tie's pSD
+  y_ns = n_bot + enc                  # N contacts: VSS tabs and a lane...
+  y_nd = y_ns + pitch                 # ...walls and a lane
+  n_top = y_nd + enc                  # N devices, W = 0.64
+  p_bot = r.nwell_bottom + r.nwell_enc_pactiv
+  p_top = r.psd_top - r.psd_enc_pgate # P devices, W = 1.24
+  y_p0 = p_bot + enc                  # P contacts of walls (drains tied P to N), going down
+  y_a, y_b, y_v = y_p0 + pitch, y_p0 + 2 * pitch, y_p0 + 3 * pitch   # highways A, B; VDD tabs
+  p_vdd = y_v + enc                   # VDD source columns rise above the gates to reach y_v
+  l2 = p_bot - r.poly_activ_space - pad   # band: poly and Metal1 lines
+  l1 = l2 - 2 * pad - r.poly_space
   g_lo = n_bot - r.poly_endcap
   g_hi = p_top + r.poly_endcap
-  sn_bot, sn_top = 0.83, 1.13         # stacks: N W = 0.30 (Q contacted below)
+  sn_top = l1 - pad - r.poly_activ_space  # stacks: W = 0.30, N (Q contacted below) and P
+  sn_bot = sn_top - 0.30
   sp_bot, sp_top = p_bot, p_bot + 0.30
   y_sn, y_sp = (sn_bot + sn_top) / 2, (sp_bot + sp_top) / 2
   y_q = sn_bot - r.poly_activ_space - pad
 
-  cgv = cg + 0.03                     # beside a raised VDD column: poly 0.07 from its Activ
+  cgv = enc + r.poly_activ_space + gl # gate beside a raised VDD column, clear of its Activ
   activ = ->(x1, x2, y1, y2) { rect("Activ", x1 - enc, y1, x2 + enc, y2) }
   vdd = ->(x) { rect("Activ", x - enc, p_top, x + enc, p_vdd); rail_tab(x, y_v, :vdd) }
   upper = ->(x) { gate(x, l2 - gl, g_hi) }      # P half of a split gate, down to the L2 line
@@ -53,7 +60,7 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   wall = ->(x, y_top, y_bot) { vwire(x, y_bot, y_top) }
 
   # ---- D: DB = !D, DD = !DB --------------------------------------------------------------
-  dc0 = 0.33
+  dc0 = 0.33                                     # first column, as in su_dynlat_1
   dg1 = dc0 + cg
   dc2 = dg1 + cgv
   dg3 = dc2 + cgv
@@ -127,8 +134,8 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   hwire(y_a, dc4 - tab, wx[4] + tab)               # highway A: DD
 
   # ---- between W and O: the PDH drop and the NDH riser ----------------------------------
-  x_d = wx[6] + r.m1_width + r.m1_space
-  x_r = x_d + r.m1_width + r.m1_space
+  x_d = wx[6] + pitch
+  x_r = x_d + pitch
   vwire(x_d, l2 - tab, y_b + c)
   rect("GatPoly", x_d - pad, l2 - pad, x_d + pad, l2 + pad)
   cont(x_d, l2)
@@ -136,8 +143,10 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   vwire(x_r, y_nd - c, y_a + c)
 
   # ---- O: P1, N1 (two fingers each) and the Q inverter ----------------------------------
-  oc0 = x_r + r.m1_width + r.m1_space
-  ox = [0, cgv, cg, cg, cgv, cgv, cg].each_with_object([]) { |d, a| a << (a.last || oc0) + d }
+  oc0 = x_r + pitch
+  ox = [0, cgv, cg, cg, cgv, cgv].each_with_object([]) { |d, a| a << (a.last || oc0) + d }
+  x_dhpad = ox[5] + gl - pad
+  ox << x_dhpad + c + r.m1_space + tab          # Q: a pin of endcap width, clear of DH's pad
   activ.(ox[0], ox[6], n_bot, n_top)
   activ.(ox[0], ox[6], p_bot, p_top)
   [1, 3].each { |k| upper.(ox[k]); lower.(ox[k]) }
@@ -158,7 +167,6 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   landed_cont(ox[2], y_nd, :y)
   wall.(ox[2], y_p0, y_nd)
   # DH to the Q inverter: Metal1 L1 to a pad left of ox[5].
-  x_dhpad = ox[5] + gl - pad
   rect("GatPoly", x_dhpad - pad, l1 - pad, ox[5] + gl, l1 + pad)
   landed_cont(x_dhpad, l1, :y)
   hwire(l1, ox[2] - c, x_dhpad + c)
@@ -168,10 +176,10 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   cont(ox[6], y_ns)
 
   # ---- S: restore stacks -----------------------------------------------------------------
-  x_ndc = ox[6] + 2 * enc + r.activ_space + 0.02  # NDH drain of N2
-  x_a = x_ndc + 0.45                             # N2 (gate PDH)
+  x_ndc = ox[6] + 2 * enc + r.activ_space       # NDH drain of N2, its drop...
+  x_a = x_ndc + 2 * c + r.m1_space + pad - gl    # ...clear of the Metal1 on N2's gate pad (N2, gate PDH)
   x_b = x_a + r.gate_length + r.poly_space       # P2 (gate NDH)
-  x_c = x_b + 0.48                               # P3 and N3 (gate Q)
+  x_c = x_b + 2 * pad + r.poly_space            # P3 and N3 (gate Q), clear of P2's pad
   x_pdc = x_b - cg                               # PDH drain of P2
   x_vss = x_c + cg                               # P3 source
   x_vdd = x_vss + tab + r.m1_space + c           # N3 drain
@@ -211,8 +219,8 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   vwire(x_vdd, y_sn - c, r.cell_height)
 
   # ---- pins ------------------------------------------------------------------------------
-  pin("D", dc2 - c, l2 - c, dc2 + c, y_b + c,
-      more: [[x_dpad - c, l2 - tab, dc2 + c, l2 + tab]])
+  pin("D", dc2 - tab, l2 - tab, dc2 + tab, y_b + c,
+      more: [[x_dpad - c, l2 - tab, dc2, l2 + tab]])
   pin("GATE", gc0 - tab, y_nd - c, gc0 + tab, y_p0 + c)
-  pin("Q", ox[6] - c, y_ns - c - r.m1_endcap_cont, ox[6] + c, y_p0 + c)
+  pin("Q", ox[6] - tab, y_ns - c, ox[6] + tab, y_p0 + c)
 end

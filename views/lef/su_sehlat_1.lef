@@ -16,8 +16,8 @@ MACRO su_sehlat_1
       ANTENNAGATEAREA 0.2444 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 1.71 0.95 1.97 ;
-        RECT 0.79 1.97 0.95 2.97 ;
+        RECT 0.59 1.71 1 1.97 ;
+        RECT 0.74 1.97 1 2.97 ;
     END
   END D
   PIN GATE
@@ -33,10 +33,10 @@ MACRO su_sehlat_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6392 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7332 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.57 0.5 7.73 2.29 ;
+        RECT 7.57 0.55 7.83 2.29 ;
     END
   END Q
   PIN VDD
@@ -59,12 +59,12 @@ MACRO su_sehlat_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.25 0.84 0.41 1.27 ;
-      RECT 0.25 1.27 0.99 1.43 ;
-      RECT 0.25 1.43 0.41 2.34 ;
+      RECT 0.25 0.84 0.41 1.28 ;
+      RECT 0.25 1.28 0.99 1.44 ;
+      RECT 0.25 1.44 0.41 2.34 ;
       RECT 0.74 0.22 1 0.71 ;
       RECT 0.74 3.15 1 3.56 ;
-      RECT 0.99 1.22 1.15 1.48 ;
+      RECT 0.99 1.23 1.15 1.49 ;
       RECT 1.28 2.47 4.63 2.63 ;
       RECT 1.33 0.84 1.49 2.47 ;
       RECT 1.79 0.22 2.05 0.71 ;
@@ -76,38 +76,36 @@ MACRO su_sehlat_1
       RECT 3.4 0.5 3.56 2.47 ;
       RECT 3.56 0.55 4.63 0.71 ;
       RECT 3.86 0.89 5.61 1.05 ;
-      RECT 3.86 2.81 8.605 2.97 ;
+      RECT 3.86 2.81 8.61 2.97 ;
       RECT 5.27 1.71 5.43 2.81 ;
-      RECT 5.61 0.89 5.77 1.27 ;
-      RECT 5.61 1.27 6.15 1.43 ;
-      RECT 5.61 1.43 5.77 2.47 ;
-      RECT 5.61 2.47 8.1 2.63 ;
+      RECT 5.61 0.89 5.77 1.28 ;
+      RECT 5.61 1.28 6.15 1.44 ;
+      RECT 5.61 1.44 5.77 2.47 ;
+      RECT 5.61 2.47 8.13 2.63 ;
       RECT 5.9 0.22 6.16 0.71 ;
       RECT 5.9 3.15 6.16 3.56 ;
-      RECT 6.15 1.22 6.31 1.48 ;
+      RECT 6.15 1.23 6.31 1.49 ;
       RECT 6.44 2.13 6.7 2.29 ;
-      RECT 6.49 0.84 6.65 1.27 ;
-      RECT 6.49 1.27 7.23 1.43 ;
-      RECT 6.49 1.43 6.65 2.13 ;
+      RECT 6.49 0.84 6.65 1.28 ;
+      RECT 6.49 1.28 7.23 1.44 ;
+      RECT 6.49 1.44 6.65 2.13 ;
       RECT 6.98 0.22 7.24 0.71 ;
       RECT 6.98 3.15 7.24 3.56 ;
-      RECT 7.23 1.22 7.39 1.48 ;
-      RECT 7.52 2.13 7.57 2.29 ;
-      RECT 7.73 0.55 9.255 0.71 ;
-      RECT 7.73 2.13 7.78 2.29 ;
-      RECT 8.05 0.9 8.31 1.06 ;
-      RECT 8.1 1.06 8.26 1.27 ;
-      RECT 8.1 1.27 8.945 1.43 ;
-      RECT 8.1 1.43 8.26 2.63 ;
-      RECT 8.465 1.71 8.625 1.97 ;
-      RECT 8.605 1.97 8.765 2.97 ;
-      RECT 8.625 1.76 8.765 1.97 ;
-      RECT 8.945 1.22 9.105 1.48 ;
-      RECT 9.255 0.48 9.415 0.74 ;
-      RECT 9.545 2.13 9.805 2.29 ;
-      RECT 9.595 0.22 9.755 2.13 ;
-      RECT 9.935 0.9 10.195 1.06 ;
-      RECT 9.985 1.06 10.145 3.56 ;
+      RECT 7.23 1.23 7.39 1.49 ;
+      RECT 7.83 0.55 9.26 0.71 ;
+      RECT 8.08 0.91 8.34 1.07 ;
+      RECT 8.13 1.07 8.29 1.28 ;
+      RECT 8.13 1.28 8.95 1.44 ;
+      RECT 8.13 1.44 8.29 2.63 ;
+      RECT 8.47 1.71 8.63 1.97 ;
+      RECT 8.61 1.97 8.77 2.97 ;
+      RECT 8.63 1.76 8.77 1.97 ;
+      RECT 8.95 1.23 9.11 1.49 ;
+      RECT 9.26 0.49 9.42 0.75 ;
+      RECT 9.55 2.13 9.81 2.29 ;
+      RECT 9.6 0.22 9.76 2.13 ;
+      RECT 9.94 0.91 10.2 1.07 ;
+      RECT 9.99 1.07 10.15 3.56 ;
   END
 END su_sehlat_1
 

@@ -50,13 +50,13 @@ library (suhold_slow_1p08V_125C) {
   cell (su_dynlat_1) {
     area : 12.7008;
     cell_footprint : "su_dynlat";
-    cell_leakage_power : 821.595;
+    cell_leakage_power : 821.596;
     leakage_power () {
       value : 646.156;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 888.444;
+      value : 888.446;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
@@ -68,7 +68,7 @@ library (suhold_slow_1p08V_125C) {
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 506.389;
+      value : 506.392;
       when : "D&!GATE&Q";
     }
     leakage_power () {
@@ -232,6 +232,197 @@ library (suhold_slow_1p08V_125C) {
       capacitance : 0.00550077;
       rise_capacitance : 0.0055688;
       fall_capacitance : 0.00543274;
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
+    }
+  }
+  cell (su_sehlat_1) {
+    area : 39.9168;
+    cell_footprint : "su_sehlat";
+    cell_leakage_power : 2813.88;
+    leakage_power () {
+      value : 2438.01;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 3932.03;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 2794.05;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 3232.95;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 2080.59;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 2405.62;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.44397, 0.512367, 0.743076, 1.19218", \
+            "0.478266, 0.546662, 0.77737, 1.22648", \
+            "0.560272, 0.628551, 0.859188, 1.3083", \
+            "0.734128, 0.801629, 1.03176, 1.4809"\
+          );
+        }
+        rise_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.0788924, 0.123512, 0.393874, 1.03315", \
+            "0.0788891, 0.123513, 0.393876, 1.03315", \
+            "0.0786973, 0.123328, 0.393842, 1.03315", \
+            "0.077363, 0.122013, 0.393593, 1.03313"\
+          );
+        }
+        cell_fall (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.436958, 0.497579, 0.736483, 1.2279", \
+            "0.470335, 0.530981, 0.76998, 1.26147", \
+            "0.541072, 0.601731, 0.841019, 1.33275", \
+            "0.664498, 0.725008, 0.964887, 1.45728"\
+          );
+        }
+        fall_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.0721208, 0.112874, 0.403723, 1.0674", \
+            "0.0720906, 0.112862, 0.403724, 1.0674", \
+            "0.0719509, 0.112759, 0.403715, 1.06739", \
+            "0.0713238, 0.112313, 0.403673, 1.06739"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.395932, 0.467118, 0.697618, 1.14306", \
+            "0.439314, 0.510924, 0.742521, 1.18882", \
+            "0.609639, 0.682545, 0.916634, 1.36446", \
+            "1.2096, 1.28372, 1.51862, 1.96662"\
+          );
+        }
+        rise_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.084889, 0.12909, 0.394867, 1.03322", \
+            "0.0854947, 0.129636, 0.394949, 1.03323", \
+            "0.08747, 0.131314, 0.395169, 1.03324", \
+            "0.0908641, 0.134325, 0.395668, 1.03327"\
+          );
+        }
+        cell_fall (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.422994, 0.485619, 0.727472, 1.21985", \
+            "0.455971, 0.518544, 0.760444, 1.25277", \
+            "0.523927, 0.586409, 0.828821, 1.32168", \
+            "0.652297, 0.715147, 0.958468, 1.4522"\
+          );
+        }
+        fall_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.0742943, 0.114422, 0.403842, 1.06742", \
+            "0.0743337, 0.114455, 0.403844, 1.06742", \
+            "0.0743056, 0.114448, 0.403835, 1.06742", \
+            "0.0749614, 0.115088, 0.403943, 1.06745"\
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00431069;
+      rise_capacitance : 0.00431049;
+      fall_capacitance : 0.00431088;
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "-0.151978, -0.176331, -0.264771", \
+            "-0.186035, -0.210205, -0.299194", \
+            "-0.268799, -0.291504, -0.380127"\
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "-0.188599, -0.217163, -0.250488", \
+            "-0.22229, -0.250671, -0.283997", \
+            "-0.294983, -0.323547, -0.356689"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "0.316589, 0.338379, 0.412903", \
+            "0.347168, 0.369141, 0.445312", \
+            "0.418945, 0.440186, 0.522217"\
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "0.272461, 0.26532, 0.305603", \
+            "0.303406, 0.29718, 0.338379", \
+            "0.368591, 0.365479, 0.409241"\
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00902978;
+      rise_capacitance : 0.00903563;
+      fall_capacitance : 0.00902392;
     }
     latch (IQ,IQN) {
       data_in : "D";

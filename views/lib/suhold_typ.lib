@@ -68,7 +68,7 @@ library (suhold_typ_1p20V_25C) {
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 95.344;
+      value : 95.3441;
       when : "D&!GATE&Q";
     }
     leakage_power () {
@@ -232,6 +232,197 @@ library (suhold_typ_1p20V_25C) {
       capacitance : 0.00577218;
       rise_capacitance : 0.00584268;
       fall_capacitance : 0.00570167;
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
+    }
+  }
+  cell (su_sehlat_1) {
+    area : 39.9168;
+    cell_footprint : "su_sehlat";
+    cell_leakage_power : 416.109;
+    leakage_power () {
+      value : 328.586;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 584.39;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 327.602;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 487.22;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 348.53;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 420.325;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.251025, 0.288309, 0.42963, 0.715952", \
+            "0.28331, 0.320595, 0.461915, 0.748238", \
+            "0.343343, 0.380526, 0.521815, 0.808141", \
+            "0.469648, 0.506318, 0.647443, 0.933796"\
+          );
+        }
+        rise_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.0415841, 0.0687438, 0.251175, 0.666653", \
+            "0.0415826, 0.0687373, 0.251175, 0.666654", \
+            "0.0414221, 0.0685797, 0.251155, 0.666651", \
+            "0.0406302, 0.0677811, 0.25104, 0.666635"\
+          );
+        }
+        cell_fall (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.245414, 0.279493, 0.421937, 0.716042", \
+            "0.275613, 0.309699, 0.452168, 0.746289", \
+            "0.323976, 0.358015, 0.500572, 0.794785", \
+            "0.401557, 0.435377, 0.57811, 0.872578"\
+          );
+        }
+        fall_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.0382534, 0.0632656, 0.241669, 0.641122", \
+            "0.0382234, 0.0632632, 0.241668, 0.641123", \
+            "0.0381256, 0.063192, 0.241662, 0.641121", \
+            "0.0377206, 0.0628954, 0.24163, 0.641116"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.210603, 0.249387, 0.390852, 0.676059", \
+            "0.26054, 0.300022, 0.442272, 0.727733", \
+            "0.417223, 0.457456, 0.600583, 0.886257", \
+            "0.975746, 1.02518, 1.17389, 1.45889"\
+          );
+        }
+        rise_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.044436, 0.0713866, 0.251508, 0.66669", \
+            "0.04561, 0.0724363, 0.251616, 0.666701", \
+            "0.0470614, 0.0736982, 0.251722, 0.66671", \
+            "0.0645368, 0.0908077, 0.253956, 0.666833"\
+          );
+        }
+        cell_fall (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.226245, 0.261449, 0.404703, 0.698545", \
+            "0.255198, 0.290363, 0.433824, 0.727793", \
+            "0.30208, 0.337331, 0.481175, 0.775417", \
+            "0.386364, 0.421823, 0.566318, 0.861066"\
+          );
+        }
+        fall_transition (delay_template_4x4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.01, 0.0648, 0.18");
+          values ( \
+            "0.0395219, 0.0640833, 0.241731, 0.641134", \
+            "0.0395465, 0.0641008, 0.241731, 0.641135", \
+            "0.0400053, 0.0643132, 0.241722, 0.641132", \
+            "0.040179, 0.0646647, 0.241771, 0.64115"\
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.0045025;
+      rise_capacitance : 0.00450233;
+      fall_capacitance : 0.00450267;
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "-0.0974121, -0.124512, -0.197937", \
+            "-0.129456, -0.156921, -0.231812", \
+            "-0.190247, -0.216248, -0.293518"\
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "-0.118286, -0.139343, -0.145386", \
+            "-0.148499, -0.169556, -0.175598", \
+            "-0.19812, -0.219543, -0.225403"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "0.140991, 0.170654, 0.294983", \
+            "0.17157, 0.202148, 0.32666", \
+            "0.226868, 0.259644, 0.383057"\
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          index_2 ("0.0186, 0.0966, 0.3294");
+          values ( \
+            "0.146301, 0.160583, 0.187134", \
+            "0.175598, 0.190613, 0.21698", \
+            "0.22229, 0.239502, 0.266418"\
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.0094302;
+      rise_capacitance : 0.00943769;
+      fall_capacitance : 0.00942271;
     }
     latch (IQ,IQN) {
       data_in : "D";

@@ -18,3 +18,18 @@ module su_dynlat_1 (D, GATE, Q);
     (GATE => Q) = (0.135955:0.135955:0.200608, 0.176021:0.176021:0.263348);
   endspecify
 endmodule
+
+// su_sehlat_1: soft-error-hardened (SEH) latch, transparent while GATE = 1, holds while GATE = 0.
+// Functional model; `char` writes views/verilog/suhold.v with the specify delays from the Liberty file.
+module su_sehlat_1 (D, GATE, Q);
+  input D, GATE;
+  output Q;
+  reg q_state;
+  always @(D or GATE)
+    if (GATE) q_state <= D;
+  assign Q = q_state;
+  specify
+    (D => Q) = (0.320595:0.320595:0.546662, 0.309699:0.309699:0.530981);
+    (GATE => Q) = (0.300022:0.300022:0.510924, 0.290363:0.290363:0.518544);
+  endspecify
+endmodule

@@ -2,8 +2,12 @@
 
 Standard cells for IHP SG13G2 (the open kit under `$PDK_ROOT/ihp-sg13g2`): upset-tolerant
 enhanced-scan latches and flip-flops and dynamic cells that drop into `sg13g2_stdcell` rows.
-This first spine carries one cell, `su_dynlat_1` (plain dynamic latch), from the rule table
-to a routed block, with every sign-off step in CI.
+Cells so far, each from its rule table to the routed block with every sign-off step in CI:
+
+- `su_dynlat_1`: the plain dynamic latch (the latch the enhanced-scan slave becomes in shift).
+- `su_sehlat_1`: the soft-error-hardened (SEH) latch of the seed paper: PDH touches only PMOS
+  diffusion and NDH only NMOS diffusion, so that a strike pushes PDH only up and NDH only down.
+  Its CDL lists each reading of the paper's garbled text; its layout recipe the routing plan.
 
 ## On a fresh machine
 
@@ -17,12 +21,12 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
 ## What the user types
 
     make cells                                   # every Ruby layout macro -> build/suhold.gds, and the LEF views
-    klayout -b -r macros/su_cell.rb -rd cell=su_dynlat_1 -rd out=build/su_dynlat_1.gds
-    python -m suhold check su_dynlat_1           # kit DRC (cell and abutment array), template deck, LVS,
+    klayout -b -r macros/su_cell.rb -rd cell=su_sehlat_1 -rd out=build/su_sehlat_1.gds
+    python -m suhold check su_sehlat_1           # kit DRC (cell and abutment array), template deck, LVS,
                                                  # Magic extraction, ngspice vs the Verilog model, XOR, LEF
-    python -m suhold strike su_dynlat_1 --node S --state hold --q 20f
-    python -m suhold qcrit su_dynlat_1 --corner slow
-    python -m suhold char --corner typ           # Liberty, Verilog specify, datasheet
+    python -m suhold strike su_sehlat_1 --node PDH --state hold --q 20f
+    python -m suhold qcrit su_sehlat_1 --corner slow
+    python -m suhold char --corner typ           # Liberty, Verilog specify, datasheet, unmet list
     make block                                   # ORFS block, merged-GDS DRC and LVS, OpenSTA, gate-level sim
 
 ## Where things are
@@ -35,7 +39,9 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
 - `suhold/`: every tool driver (`python -m suhold ...`).
 - `views/`: generated, committed: LEF, Liberty (typ, slow), Verilog with specify delays.
 - `reports/`: datasheet, critical charge, retention, block report, and `unmet.md`, the one
-  list of unmet figures that CI prints.
+  list of unmet figures that CI prints. `char` writes it from the `[targets]` of each
+  `cell.toml` (the figures an issue set) measured on the fresh Liberty; the datasheet shows every
+  target, met or not.
 - `block/`: the block for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere.
 
