@@ -58,7 +58,8 @@ def evaluate(cell: Cell, figures: dict) -> list:
 def library_targets(typ_path) -> list:
     from .datasheet import lib_figures
     typ = liberty.read(typ_path)
-    return [tg for cell in all_cells() for tg in evaluate(cell, target_figures(lib_figures(typ, cell.name, cell.meta)))]
+    return [tg for cell in all_cells()
+            for tg in evaluate(cell, target_figures(lib_figures(typ, cell.name, cell.meta)))]
 
 
 def unmet_text(targets) -> str:

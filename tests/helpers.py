@@ -3,6 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from suhold import lvs
+from suhold.cells import get_cell
 from suhold.layout import KIT_LAYERS, read_cell
 
 
@@ -39,6 +41,11 @@ def um_box(x1, y1, x2, y2):
 def save(layout, out: Path) -> Path:
     layout.write(str(out))
     return out
+
+
+def lvs_misses(layout, cell: str, tmp_path: Path) -> list:
+    """The kit's LVS of a (damaged) copy of a cell against its CDL: the mismatches found."""
+    return lvs.kit_lvs(save(layout, tmp_path / f"{cell}.gds"), get_cell(cell).cdl_path, cell, tmp_path / "lvs")
 
 
 class LvsXref:

@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from helpers import add_label, cut, erase_labels, load, save, shapes, um_box
-from suhold import drc, lef, lvs, sim, spice, xor
+from helpers import add_label, cut, erase_labels, load, lvs_misses, save, shapes, um_box
+from suhold import drc, lef, sim, spice, xor
 from suhold.cells import all_cells, get_cell, parse_cdl
 from suhold.kit import ROOT, SuholdError
 from suhold.layout import build_gds, kit_layout
@@ -48,10 +48,6 @@ def test_kit_drc_catches_a_metal1_space_below_its_rule(gds, tmp_path):
     assert "M1.b" in counts
 
 
-def _lvs(layout, tmp_path):
-    return lvs.kit_lvs(save(layout, tmp_path / f"{CELL}.gds"), get_cell(CELL).cdl_path, CELL, tmp_path / "lvs")
-
-
 def test_lvs_catches_the_only_contact_of_a_node_removed(gds, tmp_path):
     layout, top = load(gds, CELL)
     activ = db.Region(shapes(layout, top, "Activ"))
@@ -59,7 +55,7 @@ def test_lvs_catches_the_only_contact_of_a_node_removed(gds, tmp_path):
                   if activ.interacting(db.Region(s.bbox())).is_empty()]
     gn = max(poly_conts, key=lambda s: s.bbox().center().y)   # the GN pad, highest in the band
     shapes(layout, top, "Cont").erase(gn)
-    assert _lvs(layout, tmp_path)
+    assert lvs_misses(layout, CELL, tmp_path)
 
 
 def test_lvs_catches_d_and_gate_swapped(gds, tmp_path):
@@ -68,7 +64,7 @@ def test_lvs_catches_d_and_gate_swapped(gds, tmp_path):
     for s in list(texts.each()):
         if s.text_string in ("D", "GATE"):
             s.text_string = {"D": "GATE", "GATE": "D"}[s.text_string]
-    assert _lvs(layout, tmp_path)
+    assert lvs_misses(layout, CELL, tmp_path)
 
 
 def _cut_storage_node(gds):
@@ -79,7 +75,7 @@ def _cut_storage_node(gds):
 
 
 def test_lvs_catches_the_storage_node_cut(gds, tmp_path):
-    assert _lvs(_cut_storage_node(gds), tmp_path)
+    assert lvs_misses(_cut_storage_node(gds), CELL, tmp_path)
 
 
 def test_extraction_catches_the_storage_node_cut(gds, tmp_path):

@@ -4,7 +4,7 @@ NMOS (its Activ taken out of pSD and NWell). The cell's sign-off is in test_chec
 import klayout.db as db
 import pytest
 
-from helpers import LvsXref, cut, load, save, shapes
+from helpers import LvsXref, cut, load, lvs_misses, shapes
 from suhold import lvs
 from suhold.cells import get_cell
 from suhold.layout import build_gds
@@ -24,10 +24,6 @@ def xref(gds, tmp_path_factory):
     return LvsXref(run / f"{CELL}.lvsdb")
 
 
-def _lvs(layout, tmp_path):
-    return lvs.kit_lvs(save(layout, tmp_path / f"{CELL}.gds"), get_cell(CELL).cdl_path, CELL, tmp_path / "lvs")
-
-
 def test_dh_has_three_contacts(xref):
     assert len(xref.contacts("DH")) == 3
 
@@ -40,7 +36,7 @@ def test_lvs_catches_a_contact_of_dh_removed(gds, xref, tmp_path, which):
     hit = [s for s in conts.each() if s.bbox() == box]
     assert len(hit) == 1
     conts.erase(hit[0])
-    misses = _lvs(layout, tmp_path)
+    misses = lvs_misses(layout, CELL, tmp_path)
     assert misses and misses[0].startswith("run_lvs.py did not report"), misses
 
 
@@ -55,5 +51,5 @@ def test_lvs_catches_p4_drawn_as_nmos(gds, xref, tmp_path):
     box = strips[0].bbox()
     cut(layout, top, "pSD", box.enlarged(180, 180))
     cut(layout, top, "NWell", box.enlarged(310, 310))
-    misses = _lvs(layout, tmp_path)
+    misses = lvs_misses(layout, CELL, tmp_path)
     assert misses and misses[0].startswith("run_lvs.py did not report"), misses

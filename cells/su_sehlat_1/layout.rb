@@ -98,8 +98,7 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   vdd.(gc0)
   rail_tab(gc0, y_ns, :vss)
   rail_tab(gc4, y_ns, :vss)
-  rect("Metal1", gc2 - tab, y_p0 - c, gc2 + tab, y_p0 + c)   # GN wall, landed below A
-  cont(gc2, y_p0)
+  landed_cont(gc2, y_p0, :x)   # GN wall, landed below A
   landed_cont(gc2, y_nd, :y)
   wall.(gc2, y_p0, y_nd)
   # GATE: a pad left of gg1 at L1 under the GATE pin in column gc0.
@@ -162,8 +161,7 @@ Suhold.cell("su_sehlat_1", sites: 22) do
     vdd.(ox[k])
     rail_tab(ox[k], y_ns, :vss)
   end
-  rect("Metal1", ox[2] - tab, y_p0 - c, ox[2] + tab, y_p0 + c)   # DH wall
-  cont(ox[2], y_p0)
+  landed_cont(ox[2], y_p0, :x)   # DH wall
   landed_cont(ox[2], y_nd, :y)
   wall.(ox[2], y_p0, y_nd)
   # DH to the Q inverter: Metal1 L1 to a pad left of ox[5].
@@ -171,8 +169,7 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   landed_cont(x_dhpad, l1, :y)
   hwire(l1, ox[2] - c, x_dhpad + c)
   # Q: the wall is the pin; the lane y_ns runs on to the stacks.
-  rect("Metal1", ox[6] - tab, y_p0 - c, ox[6] + tab, y_p0 + c)
-  cont(ox[6], y_p0)
+  landed_cont(ox[6], y_p0, :x)
   cont(ox[6], y_ns)
 
   # ---- S: restore stacks -----------------------------------------------------------------
@@ -196,8 +193,7 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   rect("GatPoly", x_b - gl, l1 - pad, x_bpad + pad, l1 + pad)
   # NDH: highway A ends in a drop at the N2 drain, with a branch at L1 to P2's gate.
   hwire(y_a, x_r - c, x_ndc + c)
-  rect("Metal1", x_ndc - tab, y_sn - c, x_ndc + tab, y_sn + c)
-  cont(x_ndc, y_sn)
+  landed_cont(x_ndc, y_sn, :x)
   vwire(x_ndc, y_sn - c, y_a + c)
   landed_cont(x_bpad, l1, :y)
   hwire(l1, x_ndc - c, x_bpad + c)
@@ -211,11 +207,9 @@ Suhold.cell("su_sehlat_1", sites: 22) do
   landed_cont(x_qpad, y_q, :y)
   hwire(y_ns, ox[6] - c, x_qpad + c)
   # Rails of the stacks: P3 source down to VSS, N3 drain up to VDD.
-  rect("Metal1", x_vss - tab, y_sp - c, x_vss + tab, y_sp + c)
-  cont(x_vss, y_sp)
+  landed_cont(x_vss, y_sp, :x)
   vwire(x_vss, 0, y_sp + c)
-  rect("Metal1", x_vdd - tab, y_sn - c, x_vdd + tab, y_sn + c)
-  cont(x_vdd, y_sn)
+  landed_cont(x_vdd, y_sn, :x)
   vwire(x_vdd, y_sn - c, r.cell_height)
 
   # ---- pins ------------------------------------------------------------------------------
