@@ -22,12 +22,13 @@ def main(argv=None):
     p.add_argument("--corner", default="typ")
     p.add_argument("--data", type=int, choices=[0, 1], default=None,
                    help="value held (default: both)")
+    p.add_argument("--direction", choices=["up", "down"], default=None,
+                   help="way the strike pushes the node (default: every way its diffusions allow)")
 
-    p = sub.add_parser("qcrit", help="critical charge of every internal node in hold")
-    p.add_argument("cell")
+    p = sub.add_parser("qcrit", help="critical charge of every internal node in hold, both pulse shapes; "
+                                     "node pairs, floating nodes, tolerated disturbance, retention")
+    p.add_argument("cell", help="one of our cells, or a kit reference cell")
     p.add_argument("--corner", default="typ")
-    p.add_argument("--tr", default="5p")
-    p.add_argument("--tf", default="50p")
 
     p = sub.add_parser("char", help="characterise: Liberty, Verilog specify, datasheet")
     p.add_argument("--corner", default="typ")

@@ -149,8 +149,16 @@ class Cell:
         return [p for p, k in self.pin_directions.items() if k == "output"]
 
 
+# What the drivers need of the kit's reference cells, as cell.toml gives it for ours.
+KIT_META = {
+    "sg13g2_dlhq_1": {"kind": "latch", "enable": "GATE", "data": "D", "output": "Q", "hold": {"GATE": 0},
+                      # qint -> qint_b -> Q, so Q = qint; both are restored (a static latch)
+                      "storage_node": "qint", "storage_nodes": ["qint", "qint_b"], "hold_nodes": []},
+}
+
+
 class KitCell(Cell):
-    """A kit standard cell, read from the kit's CDL, with the pin roles of a latch."""
+    """A kit standard cell, read from the kit's CDL (and its layout from the kit's GDS)."""
 
     @property
     def cdl_path(self) -> Path:
@@ -164,11 +172,28 @@ class KitCell(Cell):
 
     @property
     def meta(self) -> dict:
-        return {"enable": "GATE", "data": "D", "output": "Q", "hold": {"GATE": 0}}
+        if self.name not in KIT_META:
+            raise SuholdError(f"{self.name}: no pin roles or storage nodes known (cells.KIT_META)")
+        return KIT_META[self.name]
 
 
 def all_cells():
     return [Cell(p.parent.name) for p in sorted(CELLS_DIR.glob("*/cell.toml"))]
+
+
+def references() -> list:
+    """The kit cells our cells are set beside (cell.toml reference), each once."""
+    return sorted({c.meta["reference"] for c in all_cells()})
+
+
+def get_cell_or_reference(name: str) -> Cell:
+    """One of our cells, or a kit cell one of them names as its reference."""
+    if name in references():
+        return KitCell(name)
+    names = [c.name for c in all_cells()] + references()
+    if name not in names:
+        raise SuholdError(f"unknown cell '{name}' (known: {', '.join(names)})")
+    return Cell(name)
 
 
 def get_cell(name: str) -> Cell:

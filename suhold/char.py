@@ -28,7 +28,6 @@ STEPS = 14                                # bisection steps: 3 ns / 2**14 = 0.18
 TMAX_TIMING = 2e-12                       # 0.02 ps off a 0.5 ps step on the GATE-Q delay
 TMAX_TRIAL = 5e-12                        # pass/fail runs only read final levels
 WORKERS = 2
-REF_STORAGE = {"sg13g2_dlhq_1": "qint"}   # storage node of the kit's reference cells
 LIB_DIR = ROOT / "views" / "lib"
 VERILOG = ROOT / "views" / "verilog" / "suhold.v"
 REF_DIR = ROOT / "reports" / "reference"  # kit reference figures, committed, read by the datasheet
@@ -258,9 +257,7 @@ def reference(cell: Cell, corner, pool, tag="char") -> dict:
     """The kit's reference cell of `cell` on the same bench at the datasheet point only, from
     the kit's CDL netlist (not extracted)."""
     name = cell.meta["reference"]
-    if name not in REF_STORAGE:
-        raise SuholdError(f"{cell.name}: no storage node known for its reference {name} (char.REF_STORAGE)")
-    b = _bench(cell, kit_dut(name), corner, tag, REF_STORAGE[name], ())
+    b = _bench(cell, kit_dut(name), corner, tag, KitCell(name).meta["storage_node"], ())
     tim = timing_run(b, POINT_SLEW, POINT_LOAD, "tim_point")
     keys = [(kind, new) for kind in ("setup", "hold") for new in (1, 0)]
     cons = pool.map(lambda k: constraint(b, k[0], k[1], POINT_SLEW, POINT_SLEW, f"{k[0]}{k[1]}_point"),
@@ -352,7 +349,7 @@ def char_command(args) -> int:
         replace_file(VERILOG, verilog_text())
         print(f"wrote {VERILOG.relative_to(ROOT)}")
         from .targets import UNMET, write_unmet
-        write_unmet(lib_path("typ"))
+        write_unmet()
         print(f"wrote {UNMET.relative_to(ROOT)}")
     else:
         print(f"{VERILOG.relative_to(ROOT)} not written: it needs views/lib/suhold_typ.lib (char --corner typ)")

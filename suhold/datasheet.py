@@ -6,7 +6,7 @@ import csv
 import json
 
 from . import liberty, spice
-from .cells import all_cells
+from .cells import all_cells, references
 from .char import CON_SLEWS, POINT_LOAD, POINT_SLEW, REF_DIR, lib_path
 from .kit import ROOT, replace_file, stdcell
 
@@ -103,42 +103,133 @@ def _cell_section(cell):
     out += ["", *_targets(cell, cols[0])]
     out += ["", *_included(f"Sign-off ({cell.name}; filled by `python -m suhold check`)",
                            REPORTS / f"check_{cell.name}.txt", code=True),
-            "", *_qcrit(cell.name), "",
+            "", *_strike(cell.name, ref), "",
             *_included(f"Retention ({cell.name}, slow; filled by `python -m suhold qcrit`)",
                        REPORTS / f"retention_{cell.name}_slow.txt"), ""]
     return out
 
 
 def _targets(cell, typ):
-    """The cell's targets (cell.toml) against its typ figures; unmet ones are also in unmet.md."""
-    from .targets import evaluate, target_figures
+    """The cell's targets (cell.toml) against its typ figures and its critical-charge tables;
+    unmet ones are also in unmet.md."""
+    from .targets import STRIKE_CORNERS, evaluate, strike_rows, strike_targets, target_figures
     if not cell.meta.get("targets"):
         return [f"Targets: none set for {cell.name}."]
-    if typ is None:
-        return [f"Targets: {NOT_RUN}."]
-    out = ["| target | limit | measured (typ, extracted) | |", "|---|---|---|---|"]
-    for tg in evaluate(cell, target_figures(typ)):
-        out.append(f"| {tg.figure} | <= {tg.limit:.1f} {tg.unit} ({tg.rule}) | {tg.measured:.1f} {tg.unit} | "
+    found = strike_targets(cell, {c: strike_rows(cell.name, c) for c in STRIKE_CORNERS})
+    if typ is not None:
+        found = evaluate(cell, target_figures(typ)) + found
+    out = ["| target | limit | measured | |", "|---|---|---|---|"]
+    for tg in found:
+        out.append(f"| {tg.figure} | {tg.limit_text} | {tg.measured_text} | "
                    f"{'met' if tg.met else 'NOT MET (reports/unmet.md)'} |")
+    if typ is None:
+        out.append(f"| Liberty figures (CK-Q, area) | | {NOT_RUN} | |")
     return out
 
 
-def _qcrit(name):
-    out = [f"### Critical charge per node ({name}; filled by `python -m suhold qcrit`)", "",
-           "In hold, every internal node struck toward the rail opposite its level, whatever its "
-           "diffusions touch: a node on p+ only (or n+ only) is also struck the way no particle can "
-           "move it, so its lower figure may be unphysical. The paper's 1 pC is 1000 fC, the top of "
-           "the search.", ""]
+def _tsv_rows(kind, name, corner):
+    p = REPORTS / f"{kind}_{name}_{corner}.tsv"
+    return list(csv.DictReader(p.open(), delimiter="\t")) if p.exists() else None
+
+
+def _shapes(row_key, rows):
+    """Rows that differ only in pulse shape, folded into one: key -> {(tr, tf): row}."""
+    folded = {}
+    for r in rows:
+        folded.setdefault(row_key(r), {})[(r["tr_ps"], r["tf_ps"])] = r
+    return folded
+
+
+def _smallest(name, key):
+    """'34.02 fC (GN down, held 1)' per corner: the smallest figure of a qcrit column at 5/50 ps."""
+    from .strike import fc_value
+    out = []
     for corner in ("typ", "slow"):
-        p = REPORTS / f"qcrit_{name}_{corner}.tsv"
-        if not p.exists():
+        rows = [r for r in _tsv_rows("qcrit", name, corner) or [] if (r["tr_ps"], r["tf_ps"]) == ("5", "50")]
+        r = min(rows, key=lambda r: fc_value(r[key]), default=None)
+        out.append(f"{corner} {NOT_RUN}" if r is None else
+                   f"{corner} {r[key]} fC ({r['node']} {r['direction']}, held {r['held']})")
+    return "; ".join(out)
+
+
+def _strike(name, reference=None):
+    """Critical charge per node and direction, pairs, floating nodes and tolerated disturbance
+    of one cell (ours or the kit reference), from the reports `qcrit` writes."""
+    from .strike import PAPER_QCRIT, PROBE_CURRENT, PROBE_TIME, SHAPES, WINDOW, fc_value
+    shapes = [(f"{tr * 1e12:g}", f"{tf * 1e12:g}") for tr, tf in SHAPES]
+    paper = PAPER_QCRIT * 1e15
+    out = [f"### Strike in hold ({name}; filled by `python -m suhold qcrit`)", "",
+           "Extracted netlist (Magic). Each internal net is struck only the way its diffusions allow "
+           "(p+ only: up; n+ only: down; both: both), with D moved to the opposite value before the "
+           f"strike. Upset: Q on the wrong side of VDD/2, or a storage node more than half-way to its "
+           f"other rail, {WINDOW * 1e9:g} ns after the pulse start; glitch: Q crossed VDD/2 in that "
+           "window (a floating node left just past half-way can upset below the glitch charge). "
+           f"Figures in fC for tr/tf = {', '.join('/'.join(sh) + ' ps' for sh in shapes)}; '>2000': nothing "
+           f"flips up to 2 pC. The paper's 1 pC ({paper:g} fC) is shown beside each, never a pass mark. "
+           f"The window is 50 times the longer pulse's tf; near the critical charge a run may linger "
+           "about half-way for most of it (the state resolves slowly there), so a figure is the charge "
+           "that leaves the state wrong at the window's end.", "",
+           f"Smallest upset charge, 5/50 ps: {_smallest(name, 'upset_fC')}.",
+           f"Smallest glitch charge, 5/50 ps: {_smallest(name, 'glitch_fC')}."]
+    if reference:
+        out.append(f"The kit's {reference} on this bench, upset: {_smallest(reference, 'upset_fC')}.")
+    out.append("")
+    for corner in ("typ", "slow"):
+        rows = _tsv_rows("qcrit", name, corner)
+        if rows is None:
+            out += [f"- {corner}: {NOT_RUN}", ""]
+            continue
+        head = ["node", "diffusion", "direction", "held"]
+        for tr, tf in shapes:
+            head += [f"upset {tr}/{tf}", f"glitch {tr}/{tf}"]
+        head.append(f"5/50 upset vs paper's {paper:g} fC")
+        out += [f"{corner} (reports/qcrit_{name}_{corner}.tsv):", "",
+                "| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+        for (node, kind, direction, held), by in _shapes(
+                lambda r: (r["node"], r["diffusion"], r["direction"], r["held"]), rows).items():
+            cells = [node, kind, direction, held]
+            for sh in shapes:
+                cells += [by[sh]["upset_fC"], by[sh]["glitch_fC"]]
+            cells.append("below" if fc_value(by[shapes[0]]["upset_fC"]) < paper else "above")
+            out.append("| " + " | ".join(cells) + " |")
+        out.append("")
+    out += ["Node pairs: the smallest distance between the two nets' source/drain diffusion (Activ of "
+            "their transistors' S/D terminals, from the kit LVS's cross-reference of the layout), and the "
+            "critical charge when both are struck at once with equal charge, each in an allowed direction "
+            "(charge per node).", ""]
+    for corner in ("typ", "slow"):
+        rows = _tsv_rows("pairs", name, corner)
+        if rows is None:
+            out += [f"- {corner}: {NOT_RUN}", ""]
+            continue
+        head = ["pair", "spacing (um)", "directions", "held"] + [f"upset {tr}/{tf}" for tr, tf in shapes]
+        out += [f"{corner} (reports/pairs_{name}_{corner}.tsv):", "",
+                "| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+        for (a, da, b, db, sp, held), by in _shapes(
+                lambda r: (r["node_a"], r["direction_a"], r["node_b"], r["direction_b"], r["spacing_um"],
+                           r["held"]), rows).items():
+            out.append(f"| {a}-{b} | {sp} | {da}/{db} | {held} | "
+                       + " | ".join(by[sh]["upset_fC"] for sh in shapes) + " |")
+        out.append("")
+    out += [f"Floating nodes in hold: nets that a {PROBE_CURRENT * 1e9:g} nA probe toward the other rail "
+            f"moves more than half-way there within {PROBE_TIME * 1e6:g} us (by simulation; D opposite).", ""]
+    for corner in ("typ", "slow"):
+        rows = _tsv_rows("floating", name, corner)
+        if rows is None:
             out.append(f"- {corner}: {NOT_RUN}")
             continue
-        rows = list(csv.reader(p.open(), delimiter="\t"))
-        out += [f"{corner} (from {p.relative_to(ROOT)}):", "",
-                "| " + " | ".join(rows[0]) + " |", "|---" * len(rows[0]) + "|"]
-        out += ["| " + " | ".join(r) + " |" for r in rows[1:] if r]
-        out.append("")
+        for held in ("0", "1"):
+            nets = [r["node"] for r in rows if r["held"] == held and r["floating"] == "yes"]
+            out.append(f"- {corner}, storing {held}: {', '.join(nets) or 'none'}")
+    out += ["", "Tolerated disturbance: the longest time a storage node may be held at the rail a strike "
+            "can push it to (through 10 ohm) and then released, without an upset.", ""]
+    for corner in ("typ", "slow"):
+        rows = _tsv_rows("disturb", name, corner)
+        if rows is None:
+            out.append(f"- {corner}: {NOT_RUN}")
+            continue
+        out += [f"- {corner}, {r['node']} held {r['direction']} while storing {r['held']} "
+                f"(from {r['level_V']} V): {r['tolerated']}" for r in rows]
     return out
 
 
@@ -168,6 +259,8 @@ def datasheet_text():
            "input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).", ""]
     for cell in cells:
         out += _cell_section(cell)
+    for ref in references():
+        out += [f"## {ref} (kit reference cell)", "", *_strike(ref), ""]
     out += ["## Block (filled by `python -m suhold block`)", ""]
     block = REPORTS / "block.md"
     # its headings go two levels down, under this section

@@ -31,6 +31,23 @@ def build_gds(name: str, out: Path = None) -> Path:
     return out
 
 
+def cell_gds(cell) -> Path:
+    """The layout of a cell alone: ours freshly drawn, a kit cell out of the kit's GDS."""
+    from .cells import KitCell
+    if not isinstance(cell, KitCell):
+        return build_gds(cell.name)
+    kit = kit_layout()
+    top = kit.cell(cell.name)
+    if top is None:
+        raise SuholdError(f"{cell.name} is not in the kit's GDS")
+    out = BUILD / "kitcells" / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(f"{out.name}.tmp{os.getpid()}.gds")
+    top.write(str(tmp))
+    os.replace(tmp, out)
+    return out
+
+
 def read_cell(gds: Path, name: str) -> tuple:
     """(layout, cell) of the named cell of a GDS file."""
     layout = db.Layout()

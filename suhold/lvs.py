@@ -64,3 +64,34 @@ def lvsdb_mismatches(lvsdb: Path) -> list:
             if a and b and a.expanded_name().upper() != b.expanded_name().upper():
                 bad.append(f"{name}: layout pin {a.expanded_name()} pairs with schematic pin {b.expanded_name()}")
     return bad
+
+
+def diffusion_regions(lvsdb: Path) -> dict:
+    """Source/drain diffusion (the Activ of each transistor's S and D terminals, as the kit's
+    deck extracts them) of every net that LVS paired, by the schematic's net name, in um."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    circuit = next(iter(xref.each_circuit_pair()))
+    to_um = db.CplxTrans(lvs.internal_layout().dbu)
+    regions = {}
+    for pair in xref.each_net_pair(circuit):
+        net, name = pair.first(), pair.second() and pair.second().name
+        if net is None or name is None:
+            continue
+        polys = []
+        for ref in net.each_terminal():
+            if ref.terminal_def().name in ("S", "D"):
+                for region in lvs.shapes_of_terminal(ref).values():
+                    polys += [p.to_dtype(to_um.mag) for p in region.each()]
+        regions[name.upper()] = polys
+    return regions
+
+
+def spacing_um(a: list, b: list) -> float:
+    """The smallest distance between two sets of polygons (um): over every pair of edges,
+    the shortest line between any two of their points."""
+    if not a or not b:
+        raise SuholdError("spacing of a net without source/drain diffusion")
+    return min(db.DEdgePair(ea, eb).distance() for pa in a for pb in b
+               for ea in pa.each_edge() for eb in pb.each_edge())

@@ -46,14 +46,15 @@ class Dut:
 
 def dut(cell: Cell, view: str = "pex", gds: Path = None) -> Dut:
     """The cell from its hand CDL ('cdl') or extracted by Magic ('pex') from gds, by default
-    freshly drawn; an extracted netlist that does not match the CDL raises."""
+    freshly drawn (a kit cell: from the kit's GDS); an extracted netlist that does not match
+    the CDL raises."""
     if view == "cdl":
         return subckt_dut(cell, cell.subckt, view)
     if view != "pex":
         raise SuholdError(f"unknown netlist view '{view}' (pex or cdl)")
-    from .layout import build_gds
+    from .layout import cell_gds
     from .pex import extract, match_nets, read_spice_subckt
-    path = extract(cell, gds or build_gds(cell.name))
+    path = extract(cell, gds or cell_gds(cell))
     extracted, _ = read_spice_subckt(path)
     to_cdl = {x: s for s, x in match_nets(cell.subckt, extracted).items()}
     text = path.read_text()

@@ -1,55 +1,86 @@
-"""Radiation-strike benches on a latch in hold, on its extracted netlist (spice.dut 'pex').
+"""Radiation-strike benches on a latch in hold, on its extracted netlist (Magic; the kit's
+reference cell is extracted the same way from the kit's GDS).
 
-Strike bench (strike and qcrit): the latch is written transparently with D = held value, the
-enable goes to its hold level at T_HOLD and D stays, and a double-exponential current pulse
-with time constants tr, tf and charge Q starts at T_STRIKE on one node:
+Polarity by diffusion: a strike collects on source/drain diffusion. A net that touches only
+PMOS sources/drains (p+ in NWell) collects holes and is pushed only up; one that touches only
+NMOS sources/drains (n+ in the substrate) collects electrons and is pushed only down; a net
+touching both is struck either way, and both are reported. The kinds are read from the device
+cards of the extracted netlist.
+
+Bench: the latch is written transparently with D = the value to hold (`held`, i.e. Q), the
+enable goes to its hold level at T_HOLD, D moves to the opposite value at T_DFLIP (the worst
+case: a clock-node strike then opens a write of the wrong value), and at T_STRIKE a
+double-exponential current pulse with time constants tr, tf and charge Q starts on the node:
     Iinj EXP(0 {Q/(tf-tr)} {T_STRIKE} {tr} {T_STRIKE} {tf})
 in series with a 0 V source whose current is integrated and must equal Q within 1 %.
-The pulse always drives the node toward the opposite rail: a node found above VDD/2 just
-before the strike (in an unstruck run) has charge removed, one below has charge injected.
-'held' is the value the latch stores, i.e. Q. Q is read OBSERVE after the pulse start: it
-flipped if it ended on the wrong side of VDD/2. A bench where Q did not follow D while
-transparent, or did not keep it until the strike, raises SuholdError: the cell failed.
-(With this bench the kit's sg13g2_dlhq_1 gives 8.60 / 12.41 fC at typ, as in KIT-NOTES.)
+A bench where Q did not follow D while transparent, or did not keep it until the strike,
+raises SuholdError: the cell failed.
 
-qcrit: for every internal net and both held values, a log-scale bisection of a fixed number
-of steps between QLO and QHI; the reported figure is the smallest charge seen to flip
-('>QHI' if QHI does not, '<QLO' if QLO does). Runs go in parallel on at most 2 processes,
-each ngspice run in its own folder under build/runs/strike/. The kit's sg13g2_dlhq_1 (its CDL,
-no parasitics) is struck the same way on its storage net qint, as the reference; its rows go
-into the same tsv with node 'sg13g2_dlhq_1:qint'.
+Judgment, at the end of a WINDOW of 10 ns after the pulse start: the current of the slower
+pulse (tf = 200 ps) has decayed by e^-50 by then. Near the critical charge a run can linger
+about half-way for most of the window (the state resolves slowly there: with strikes on both
+PDH and DH, su_sehlat_1's runs cross back as late as 9.7 ns); so the figure is the charge that
+leaves the state wrong at the end of the window, and the band of charge where the verdict
+would change with a longer window is narrow (checked on three figures: 20 and 40 ns move
+them by 2 % at most).
+  upset:  Q on the wrong side of VDD/2, or a storage node (cell.toml storage_nodes) that has
+          moved more than half-way from its level before the strike toward the other rail
+          (for a rail-to-rail node: past VDD/2; for a node a threshold from its rail, past the
+          middle of what is left, where it turns the device it drives the wrong way).
+  glitch: Q crossed VDD/2 at any time in the window (an upset that flips Q is also one).
+qcrit: for each node, held value and allowed direction, a log bisection of QCRIT_STEPS steps
+between QLO and QHI for each of the two; the figure is the smallest charge seen to upset
+(or glitch); '>QHI' if QHI does not, '<QLO' if QLO does. Pairs: both nodes struck at once
+with equal charge, each in its allowed direction. Runs go in parallel on nproc processes, each
+ngspice run in its own folder under build/runs/strike/.
 
-Retention: qcrit_command also writes reports/retention_<cell>_<corner>.txt. The latch holds
-each value, unstruck, with D moved to the opposite value at T_DFLIP (worst-case leakage
-through the off stack, and the charge sharing of the data devices included), for a fixed
-RETENTION_TSTOP; the retention time is from the enable's hold edge until Q crosses VDD/2
-(the storage node crosses the output inverter's switching point); the worse held value is
+Floating nodes: in hold, with each value held, a PROBE_CURRENT step toward the other rail on
+one net for PROBE_TIME. A net that the probe moves more than half-way from its level to the
+other rail (the rule of an upset) has no conducting path to a rail: a driven net moves by the
+probe current times its path's resistance (millivolts), and even a net held only a threshold
+from its rail turns its driver hard on long before half-way. (1 nA does not tell them apart:
+a net that hold left beyond its rail drains through subthreshold leakage of about that size.)
+
+Disturbance: a storage node forced to the rail of an allowed direction (through a 10 ohm
+switch) for a time, then released; the longest time after which the cell is not upset at the
+end of WINDOW after the release, by log bisection between DISTURB_LO and DISTURB_HI.
+
+Retention: the latch holds each value, unstruck, with D opposite, for RETENTION_TSTOP; the
+retention time is from the enable's hold edge until Q crosses VDD/2; the worse held value is
 the figure. A node that settles on its own side (leakage balance) retains past RETENTION_TSTOP.
 """
 import math
+import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
+from itertools import combinations, product
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
-from .cells import Cell, KitCell
+from . import lvs, spice
+from .cells import Cell, KitCell, get_cell_or_reference
 from .kit import ROOT, SuholdError, replace_file
 
 T_HOLD = 1.0e-9       # enable edge into hold
-T_DFLIP = 1.5e-9      # retention bench: D moves to the opposite value
+T_DFLIP = 1.5e-9      # D moves to the value opposite the one held
 T_STRIKE = 2.5e-9     # pulse start
-OBSERVE = 3.0e-9      # Q is judged this long after the pulse start
+WINDOW = 10e-9        # the state is judged this long after the pulse start
 EDGE = 50e-12         # input ramps
-QLO, QHI = 0.1e-15, 1000e-15
-QCRIT_STEPS = 12      # log bisection over 4 decades: last bracket is 0.2 % wide
-WORKERS = 2
+QLO, QHI = 0.1e-15, 2000e-15
+QCRIT_STEPS = 12      # log bisection over 4.3 decades: the last bracket is 0.25 % wide
+PAPER_QCRIT = 1e-12   # the seed paper's 1 pC: shown beside, never a pass mark
+SHAPES = ((5e-12, 50e-12), (10e-12, 200e-12))   # (tr, tf) of every qcrit table
+WORKERS = os.cpu_count() or 2
+PROBE_CURRENT = 10e-9
+PROBE_TIME = 1e-6     # 10 pC: moves a floating net of up to 1 pF by 10 V
+DISTURB_LO, DISTURB_HI = 1e-12, 1e-3
+DISTURB_STEPS = 14    # log bisection over 9 decades: the last bracket is 0.13 % wide
 RETENTION_TSTOP = 1e-3
 RETENTION_TMAX = 50e-9    # the crossing moves by 0.5 % against a 10 ns tmax
-REFERENCE = "sg13g2_dlhq_1"
-REFERENCE_NODE = "qint"   # the kit latch's storage net: qint -> qint_b -> Q, so Q = qint
+KINDS = {"sg13_lv_pmos": "p", "sg13_lv_nmos": "n"}
+DIRECTION_KIND = {"up": "p", "down": "n"}   # p+ only pushes up, n+ only down
 
 _SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
@@ -69,19 +100,60 @@ class Pulse:
     tf: float    # s
 
 
-@dataclass
-class Strike:
-    node: str
-    held: int
-    v_before: float   # node voltage just before the strike (unstruck run)
-    pull_up: bool
-    q_measured: float
-    q_end: float      # Q at the end of the window
-    flipped: bool
+# ---- polarity by diffusion ---------------------------------------------------------------
+
+def diffusions(dut_: spice.Dut) -> dict:
+    """net -> {'p': [devices], 'n': [devices]}: the transistors whose source or drain the net
+    is, by kind, read from the device cards of the DUT's netlist."""
+    found = {}
+    for line in dut_.text.splitlines():
+        w = line.split()
+        if len(w) < 6 or w[0][0] not in "Xx":
+            continue
+        if w[5] not in KINDS:
+            raise SuholdError(f"{dut_.cell.name}: unknown device model '{w[5]}' in its netlist")
+        for net in {w[1], w[3]}:
+            found.setdefault(net, {}).setdefault(KINDS[w[5]], []).append(w[0])
+    return found
 
 
-def _bench(dut_: spice.Dut, c: spice.Corner, held: int, d_flip: bool, node: str = None,
-           pulse: Pulse = None, up: bool = True) -> str:
+def diffusion_kind(found: dict, node: str) -> str:
+    """'p', 'n' or 'pn'."""
+    return "".join(k for k in "pn" if k in found.get(node, {}))
+
+
+def describe(found: dict, node: str) -> str:
+    """What the node touches, for the user: 'p+ only (X0, X3)'."""
+    kinds = found.get(node, {})
+    parts = [f"{'p+' if k == 'p' else 'n+'} ({', '.join(kinds[k])})" for k in "pn" if k in kinds]
+    if len(parts) == 1:
+        return parts[0].replace(" (", " only (", 1)
+    return " and ".join(parts) or "no source/drain diffusion"
+
+
+def directions(dut_: spice.Dut, node: str, found: dict = None) -> list:
+    """The directions a strike can move the node: 'up' (p+), 'down' (n+)."""
+    found = found or diffusions(dut_)
+    dirs = [d for d, k in DIRECTION_KIND.items() if k in found.get(node, {})]
+    if not dirs:
+        raise SuholdError(f"node {node} of {dut_.cell.name} touches no source/drain diffusion: "
+                          "no strike collects there")
+    return dirs
+
+
+def check_direction(dut_: spice.Dut, node: str, direction: str, found: dict = None):
+    found = found or diffusions(dut_)
+    if direction not in directions(dut_, node, found):
+        raise SuholdError(f"node {node} of {dut_.cell.name} cannot be struck {direction}: it touches "
+                          f"{'p+' if direction == 'down' else 'n+'} diffusion only "
+                          f"({', '.join(found[node][DIRECTION_KIND['up' if direction == 'down' else 'down']])}), "
+                          f"which a strike moves only {'up' if direction == 'down' else 'down'}")
+
+
+# ---- the bench ---------------------------------------------------------------------------
+
+def _bench(dut_: spice.Dut, c: spice.Corner, held: int, hits=(), pulse: Pulse = None, extra=()) -> str:
+    """hits: (node, direction) pairs, each struck by `pulse`."""
     meta = dut_.cell.meta
     en, d = meta["enable"], meta["data"]
     hold_level = meta["hold"][en]
@@ -91,22 +163,30 @@ def _bench(dut_: spice.Dut, c: spice.Corner, held: int, d_flip: bool, node: str 
         "Vss VSS 0 0",
         f"Ven {en} 0 PWL(0 {v(1 - hold_level)} {T_HOLD:g} {v(1 - hold_level)} "
         f"{T_HOLD + EDGE:g} {v(hold_level)})",
-        f"Vd {d} 0 PWL(0 {v(held)} {T_DFLIP:g} {v(held)} {T_DFLIP + EDGE:g} {v(1 - held if d_flip else held)})",
+        f"Vd {d} 0 PWL(0 {v(held)} {T_DFLIP:g} {v(held)} {T_DFLIP + EDGE:g} {v(1 - held)})",
         dut_.instance(),
     ]
-    if pulse:
+    for i, (node, direction) in enumerate(hits):
         amp = pulse.q / (pulse.tf - pulse.tr)
         exp = f"EXP(0 {amp:.6g} {T_STRIKE:g} {pulse.tr:g} {T_STRIKE:g} {pulse.tf:g})"
         # Vmeas carries the pulse current in its + to - direction either way
-        if up:
-            lines += ["Vmeas 0 ninj 0", f"Iinj ninj xdut.{node} {exp}"]
+        if direction == "up":
+            lines += [f"Vmeas{i} 0 ninj{i} 0", f"Iinj{i} ninj{i} xdut.{node} {exp}"]
         else:
-            lines += [f"Iinj xdut.{node} ninj {exp}", "Vmeas ninj 0 0"]
-    return "\n".join(lines)
+            lines += [f"Iinj{i} xdut.{node} ninj{i} {exp}", f"Vmeas{i} ninj{i} 0 0"]
+    return "\n".join(lines + list(extra))
 
 
 def _at(w: dict, probe: str, t: float) -> float:
     return float(np.interp(t, w["time"], w[probe]))
+
+
+def _v(node: str) -> str:
+    return f"v(xdut.{node.lower()})"
+
+
+def _q(dut_: spice.Dut) -> str:
+    return "v(" + dut_.cell.meta["output"].lower() + ")"
 
 
 def _check_written(w: dict, c: spice.Corner, held: int, q: str, run_dir: Path):
@@ -122,68 +202,192 @@ def _tmax(tr: float) -> float:
     return min(tr / 5, 1e-12)
 
 
-def strike_once(dut_: spice.Dut, c: spice.Corner, node: str, held: int, pulse: Pulse,
-                run_base: Path, v_before: float = None) -> Strike:
-    """One strike of `pulse` on `node` with `held` stored. v_before, if known, saves the
-    unstruck run that finds the node's level and checks the cell."""
-    q = "v(" + dut_.cell.meta["output"].lower() + ")"
-    vn = f"v(xdut.{node.lower()})"
-    tstop = T_STRIKE + OBSERVE
-    if v_before is None:
-        run_dir = run_base / "ref"
-        w = spice.transient(c, dut_, _bench(dut_, c, held, False), tstop, _tmax(pulse.tr), [q, vn], run_dir)
-        _check_written(w, c, held, q, run_dir)
-        v_before = _at(w, vn, T_STRIKE)
-    up = v_before < c.vdd / 2
-    run_dir = run_base / f"q{pulse.q * 1e15:.6g}f"
-    w = spice.transient(c, dut_, _bench(dut_, c, held, False, node, pulse, up), tstop, _tmax(pulse.tr),
-                        [q, "i(vmeas)"], run_dir)
-    _check_written(w, c, held, q, run_dir)
-    q_meas = float(np.trapezoid(w["i(vmeas)"], w["time"]))
-    if abs(q_meas - pulse.q) > 0.01 * pulse.q:
-        raise SuholdError(f"injected charge {q_meas * 1e15:.4g} fC differs from {pulse.q * 1e15:.4g} fC "
+@dataclass
+class Outcome:
+    q_end: float     # Q at the end of the window (V)
+    glitch: bool     # Q crossed VDD/2 in the window
+    wrong: list      # what ended wrong: 'Q 0.012 V', 'PDH 0.950 V (from 0.310 V)'
+
+    @property
+    def upset(self) -> bool:
+        return bool(self.wrong)
+
+
+def judge(w: dict, c: spice.Corner, held: int, q: str, storage: list, t0: float, t1: float) -> Outcome:
+    """Upset and glitch between t0 (before the disturbance) and t1 (the end of the window)."""
+    wrong_side = lambda vq: (vq > c.vdd / 2) != bool(held)
+    inside = (w["time"] >= t0) & (w["time"] <= t1)
+    q_end = _at(w, q, t1)
+    wrong = [f"Q {q_end:.3f} V"] if wrong_side(q_end) else []
+    for node in storage:
+        v0, v1 = _at(w, _v(node), t0), _at(w, _v(node), t1)
+        other = 0.0 if v0 > c.vdd / 2 else c.vdd
+        if (v1 - v0) / (other - v0) > 0.5:
+            wrong.append(f"{node} {v1:.3f} V (from {v0:.3f} V)")
+    return Outcome(q_end, bool(np.any(wrong_side(w[q][inside]))), wrong)
+
+
+def check_charge(got: float, want: float, run_dir: Path):
+    """The pulse the simulator integrated must carry the charge asked for, within 1 %."""
+    if abs(got - want) > 0.01 * want:
+        raise SuholdError(f"injected charge {got * 1e15:.4g} fC differs from {want * 1e15:.4g} fC "
                           f"by more than 1 % (see {run_dir})")
-    q_end = float(w[q][-1])
-    return Strike(node, held, v_before, up, q_meas, q_end, (q_end > c.vdd / 2) != bool(held))
 
 
-def _check_node(cell: Cell, node: str):
-    nodes = cell.subckt.internal_nets
-    if node not in nodes:
-        raise SuholdError(f"unknown node '{node}' of {cell.name} (nodes: {', '.join(nodes)})")
+def strike_once(dut_: spice.Dut, c: spice.Corner, held: int, hits, pulse: Pulse, run_dir: Path) -> Outcome:
+    """One strike of `pulse` on each (node, direction) of hits at once, with `held` stored."""
+    q = _q(dut_)
+    storage = dut_.cell.meta["storage_nodes"]
+    meas = [f"i(vmeas{i})" for i in range(len(hits))]
+    w = spice.transient(c, dut_, _bench(dut_, c, held, hits, pulse), T_STRIKE + WINDOW, _tmax(pulse.tr),
+                        [q] + [_v(n) for n in storage] + meas, run_dir)
+    _check_written(w, c, held, q, run_dir)
+    for m in meas:
+        check_charge(float(np.trapezoid(w[m], w["time"])), pulse.q, run_dir)
+    return judge(w, c, held, q, storage, T_STRIKE, T_STRIKE + WINDOW)
 
 
-def _run_base(cell: Cell, c: spice.Corner, node: str, held: int, pulse: Pulse, tag: str) -> Path:
-    shape = f"tr{pulse.tr * 1e12:g}p_tf{pulse.tf * 1e12:g}p"
-    return spice.runs_dir("strike", cell.name, c.name, shape, node, f"held{held}", tag)
+def _hits_tag(hits) -> str:
+    return "+".join(f"{n}_{d}" for n, d in hits)
 
 
-def qcrit_node(dut_: spice.Dut, c: spice.Corner, node: str, held: int, tr: float, tf: float) -> str:
-    """Critical charge in fC as text: fixed log bisection between QLO and QHI."""
-    base = _run_base(dut_.cell, c, node, held, Pulse(QHI, tr, tf), "qcrit")
-    first = strike_once(dut_, c, node, held, Pulse(QHI, tr, tf), base)
-    if not first.flipped:
-        return f">{QHI * 1e15:g}"
-    flips = lambda qq: strike_once(dut_, c, node, held, Pulse(qq, tr, tf), base, first.v_before).flipped
-    if flips(QLO):
-        return f"<{QLO * 1e15:g}"
-    lo, hi = math.log(QLO), math.log(QHI)
-    for _ in range(QCRIT_STEPS):
+def _run_base(cell: Cell, c: spice.Corner, held: int, hits, tr: float, tf: float, tag: str) -> Path:
+    return spice.runs_dir("strike", cell.name, c.name, f"tr{tr * 1e12:g}p_tf{tf * 1e12:g}p",
+                          _hits_tag(hits), f"held{held}", tag)
+
+
+def fc_text(q: float) -> str:
+    return f"{q * 1e15:.4g}"
+
+
+def qcrit_search(dut_: spice.Dut, c: spice.Corner, held: int, hits, tr: float, tf: float) -> tuple:
+    """(upset, glitch): the critical charges in fC as text, each by a fixed log bisection
+    between QLO and QHI (the runs they share are run once)."""
+    base = _run_base(dut_.cell, c, held, hits, tr, tf, "qcrit")
+    seen = {}
+
+    def outcome(q):
+        if q not in seen:
+            seen[q] = strike_once(dut_, c, held, hits, Pulse(q, tr, tf), base / f"q{q * 1e15:.6g}f")
+        return seen[q]
+
+    def search(hit):
+        if not hit(outcome(QHI)):
+            return ">" + fc_text(QHI)
+        if hit(outcome(QLO)):
+            return "<" + fc_text(QLO)
+        lo, hi = math.log(QLO), math.log(QHI)
+        for _ in range(QCRIT_STEPS):
+            mid = (lo + hi) / 2
+            if hit(outcome(math.exp(mid))):
+                hi = mid
+            else:
+                lo = mid
+        return fc_text(math.exp(hi))
+
+    return search(lambda o: o.upset), search(lambda o: o.glitch)
+
+
+def qcrit_job(job):
+    return qcrit_search(*job)
+
+
+def fc_value(text: str) -> float:
+    """A qcrit figure as fC: '>2000' -> inf, '<0.1' -> 0.1."""
+    return math.inf if text.startswith(">") else float(text.lstrip("<"))
+
+
+# ---- floating nodes, disturbance, retention ----------------------------------------------
+
+def levels(dut_: spice.Dut, c: spice.Corner, held: int) -> dict:
+    """Every internal net's level just before the strike time, unstruck (V)."""
+    nets = dut_.cell.subckt.internal_nets
+    q = _q(dut_)
+    run_dir = spice.runs_dir("strike", dut_.cell.name, c.name, "levels", f"held{held}")
+    w = spice.transient(c, dut_, _bench(dut_, c, held), T_STRIKE, 1e-12, [q] + [_v(n) for n in nets], run_dir)
+    _check_written(w, c, held, q, run_dir)
+    return {n: _at(w, _v(n), T_STRIKE) for n in nets}
+
+
+def probe_shift(dut_: spice.Dut, c: spice.Corner, held: int, node: str, level: float) -> float:
+    """How far a PROBE_CURRENT step toward the other rail moves the net in PROBE_TIME, as a
+    fraction of the way from its level to that rail."""
+    q = _q(dut_)
+    up = level < c.vdd / 2
+    ends = (f"nprobe xdut.{node}" if up else f"xdut.{node} nprobe")
+    step = f"PWL(0 0 {T_STRIKE:g} 0 {T_STRIKE + 1e-12:g} {PROBE_CURRENT:g})"
+    extra = [f"Vprobe 0 nprobe 0" if up else "Vprobe nprobe 0 0", f"Iprobe {ends} {step}"]
+    run_dir = spice.runs_dir("strike", dut_.cell.name, c.name, "float", node, f"held{held}")
+    w = spice.transient(c, dut_, _bench(dut_, c, held, extra=extra), T_STRIKE + PROBE_TIME, 1e-9,
+                        [q, _v(node)], run_dir)
+    _check_written(w, c, held, q, run_dir)
+    v0, v1 = _at(w, _v(node), T_STRIKE), _at(w, _v(node), T_STRIKE + PROBE_TIME)
+    return (v1 - v0) / ((c.vdd if up else 0.0) - v0)
+
+
+def floats(moved: float) -> bool:
+    """Moved more than half-way to the other rail."""
+    return moved > 0.5
+
+
+def probe_job(job):
+    return probe_shift(*job)
+
+
+def disturb_once(dut_: spice.Dut, c: spice.Corner, held: int, node: str, direction: str, duration: float,
+                 run_dir: Path) -> Outcome:
+    """The node forced to the rail of `direction` for `duration` from T_STRIKE, then released."""
+    q = _q(dut_)
+    t_off = T_STRIKE + duration
+    rail = c.vdd if direction == "up" else 0.0
+    extra = [f"Vforce nforce 0 {rail:g}",
+             f"Sforce xdut.{node} nforce nctl 0 force",
+             f"Vctl nctl 0 PWL(0 0 {T_STRIKE:g} 0 {T_STRIKE + 1e-12:g} 1 {t_off:g} 1 {t_off + 1e-12:g} 0)",
+             ".model force sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+    t1 = t_off + WINDOW
+    tmax = max(1e-12, (t1 - T_STRIKE) / 5000)
+    storage = dut_.cell.meta["storage_nodes"]
+    w = spice.transient(c, dut_, _bench(dut_, c, held, extra=extra), t1, tmax, [q] + [_v(n) for n in storage],
+                        run_dir)
+    _check_written(w, c, held, q, run_dir)
+    return judge(w, c, held, q, storage, T_STRIKE, t1)
+
+
+def time_text(t: float) -> str:
+    for scale, unit in ((1e-6, "us"), (1e-9, "ns"), (1e-12, "ps")):
+        if t >= scale:
+            return f"{t / scale:.4g} {unit}"
+    return f"{t / 1e-12:.4g} ps"
+
+
+def tolerated_duration(dut_: spice.Dut, c: spice.Corner, held: int, node: str, direction: str) -> str:
+    """The longest time the node may be held at the rail of `direction` without an upset."""
+    base = spice.runs_dir("strike", dut_.cell.name, c.name, "disturb", f"{node}_{direction}", f"held{held}")
+    upsets = lambda t: disturb_once(dut_, c, held, node, direction, t, base / f"t{t:.6g}").upset
+    if not upsets(DISTURB_HI):
+        return ">" + time_text(DISTURB_HI)
+    if upsets(DISTURB_LO):
+        return "<" + time_text(DISTURB_LO)
+    lo, hi = math.log(DISTURB_LO), math.log(DISTURB_HI)
+    for _ in range(DISTURB_STEPS):
         mid = (lo + hi) / 2
-        if flips(math.exp(mid)):
+        if upsets(math.exp(mid)):
             hi = mid
         else:
             lo = mid
-    return f"{math.exp(hi) * 1e15:.4g}"
+    return time_text(math.exp(lo))
+
+
+def disturb_job(job):
+    return tolerated_duration(*job)
 
 
 def retention(dut_: spice.Dut, c: spice.Corner, held: int) -> float:
     """Seconds from the hold edge until Q crosses VDD/2 with D opposite; inf if not within
     RETENTION_TSTOP."""
-    q = "v(" + dut_.cell.meta["output"].lower() + ")"
+    q = _q(dut_)
     run_dir = spice.runs_dir("retention", dut_.cell.name, c.name, f"held{held}")
-    w = spice.transient(c, dut_, _bench(dut_, c, held, True), RETENTION_TSTOP, RETENTION_TMAX,
-                        [q], run_dir)
+    w = spice.transient(c, dut_, _bench(dut_, c, held), RETENTION_TSTOP, RETENTION_TMAX, [q], run_dir)
     _check_written(w, c, held, q, run_dir)
     t, vq = w["time"], w[q]
     wrong = np.nonzero(((vq > c.vdd / 2) != bool(held)) & (t > T_DFLIP))[0]
@@ -196,6 +400,8 @@ def retention(dut_: spice.Dut, c: spice.Corner, held: int) -> float:
     return float(t_cross) - (T_HOLD + EDGE / 2)
 
 
+# ---- commands ----------------------------------------------------------------------------
+
 def _pulse_args(args) -> tuple:
     tr, tf = parse_quantity(args.tr, "tr"), parse_quantity(args.tf, "tf")
     if tf <= tr:
@@ -203,64 +409,140 @@ def _pulse_args(args) -> tuple:
     return tr, tf
 
 
+def _check_node(cell: Cell, node: str):
+    nodes = cell.subckt.internal_nets
+    if node not in nodes:
+        raise SuholdError(f"unknown node '{node}' of {cell.name} (nodes: {', '.join(nodes)})")
+
+
+def strike_dut(cell: Cell) -> spice.Dut:
+    return spice.dut(cell, "pex")
+
+
 def strike_command(args) -> int:
-    """python -m suhold strike CELL --node N [--q 20f --tr 5p --tf 50p --corner C --data 0|1]"""
-    from .cells import get_cell
-    cell = get_cell(args.cell)
+    """python -m suhold strike CELL --node N [--direction up|down --q 20f --tr 5p --tf 50p
+    --corner C --data 0|1]"""
+    cell = get_cell_or_reference(args.cell)
     c = spice.corner(args.corner)
     _check_node(cell, args.node)
     pulse = Pulse(parse_quantity(args.q, "charge"), *_pulse_args(args))
-    dut_ = spice.dut(cell, "pex")
+    dut_ = strike_dut(cell)
+    found = diffusions(dut_)
+    if args.direction:
+        check_direction(dut_, args.node, args.direction, found)
+    dirs = [args.direction] if args.direction else directions(dut_, args.node, found)
     print(f"{cell.name} at {c.name} ({dut_.view}): strike on {args.node}, state {args.state}, "
           f"Q = {pulse.q * 1e15:.4g} fC, tr = {pulse.tr * 1e12:g} ps, tf = {pulse.tf * 1e12:g} ps, "
-          f"pulse at {T_STRIKE * 1e9:g} ns, Q judged at {(T_STRIKE + OBSERVE) * 1e9:g} ns")
-    for held in ([args.data] if args.data is not None else [0, 1]):
-        r = strike_once(dut_, c, args.node, held, pulse,
-                        _run_base(cell, c, args.node, held, pulse, "cli"))
-        way = ("charge injected, pulling up toward VDD" if r.pull_up
-               else "charge removed, pulling down toward VSS")
-        print(f"  held {held}: {args.node} at {r.v_before:.3f} V before the strike, {way}; "
-              f"injected {r.q_measured * 1e15:.4g} fC; Q ends at {r.q_end:.3f} V: "
-              f"{'FLIPPED' if r.flipped else 'held'}")
+          f"pulse at {T_STRIKE * 1e9:g} ns, D opposite from {T_DFLIP * 1e9:g} ns, "
+          f"judged {WINDOW * 1e9:g} ns after the pulse start")
+    print(f"  {args.node} touches {describe(found, args.node)}: struck "
+          f"{' and '.join(directions(dut_, args.node, found))}"
+          f"{'' if args.direction is None else f'; asked: {args.direction}'}")
+    for held, direction in product([args.data] if args.data is not None else [0, 1], dirs):
+        hits = [(args.node, direction)]
+        r = strike_once(dut_, c, held, hits, pulse, _run_base(cell, c, held, hits, pulse.tr, pulse.tf, "cli")
+                        / f"q{pulse.q * 1e15:.6g}f")
+        verdict = ("UPSET: " + ", ".join(r.wrong) if r.upset
+                   else "GLITCH (Q came back)" if r.glitch else "held")
+        print(f"  held {held}, struck {direction}: Q ends at {r.q_end:.3f} V: {verdict}")
     return 0
 
 
-def reference_dut() -> spice.Dut:
-    return spice.dut(KitCell(REFERENCE), "cdl")
+def node_directions(dut_: spice.Dut, nets: list) -> list:
+    """(node, direction) for each net and each way its diffusions let a strike move it."""
+    found = diffusions(dut_)
+    return [(n, d) for n in nets for d in directions(dut_, n, found)]
 
 
-def qcrit_job(job):
-    return qcrit_node(*job)
+def storage_pairs(cell: Cell) -> list:
+    """Pairs of storage nodes; a cell with one storage node pairs it with each other internal
+    net (its neighbours: a small cell's nets all lie within a few um)."""
+    storage = cell.meta["storage_nodes"]
+    if len(storage) > 1:
+        return list(combinations(storage, 2))
+    return [(storage[0], n) for n in cell.subckt.internal_nets if n != storage[0]]
 
 
-def _row_name(dut_: spice.Dut, node: str) -> str:
-    return node if dut_.view == "pex" else f"{dut_.cell.name}:{node}"
+def pair_spacings(cell: Cell, pairs: list) -> dict:
+    """(a, b) -> um between the source/drain diffusions of a and b, from the kit LVS's
+    cross-reference of the cell's layout."""
+    from .layout import cell_gds
+    run_dir = spice.runs_dir("strike", cell.name, "lvs")
+    gds = cell_gds(cell)
+    misses = lvs.kit_lvs(gds, cell.cdl_path, cell.name, run_dir)
+    if misses:
+        raise SuholdError(f"{cell.name}: LVS fails ({misses[0]}): no layout nets to measure")
+    regions = lvs.diffusion_regions(run_dir / f"{gds.stem}.lvsdb")
+    return {(a, b): lvs.spacing_um(regions[a.upper()], regions[b.upper()]) for a, b in pairs}
+
+
+def report_path(kind: str, cell: str, corner: str) -> Path:
+    return ROOT / "reports" / f"{kind}_{cell}_{corner}.tsv"
+
+
+QCRIT_HEAD = ["node", "diffusion", "direction", "held", "tr_ps", "tf_ps", "upset_fC", "glitch_fC"]
+PAIRS_HEAD = ["node_a", "direction_a", "node_b", "direction_b", "spacing_um", "held", "tr_ps", "tf_ps",
+              "upset_fC"]
+FLOAT_HEAD = ["node", "held", "level_V", "moved", "floating"]
+DISTURB_HEAD = ["node", "direction", "held", "level_V", "tolerated"]
+
+
+def _tsv(path: Path, head: list, rows: list):
+    replace_file(path, "\n".join("\t".join(map(str, r)) for r in [head] + rows) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}")
 
 
 def qcrit_command(args) -> int:
-    """python -m suhold qcrit CELL [--corner C --tr 5p --tf 50p]: writes
-    reports/qcrit_<cell>_<corner>.tsv and reports/retention_<cell>_<corner>.txt."""
-    from .cells import get_cell
-    cell = get_cell(args.cell)
+    """python -m suhold qcrit CELL [--corner C]: writes reports/qcrit_, pairs_, floating_ and
+    disturb_<cell>_<corner>.tsv, and for our cells reports/retention_<cell>_<corner>.txt."""
+    cell = get_cell_or_reference(args.cell)
     c = spice.corner(args.corner)
-    tr, tf = _pulse_args(args)
-    dut_, ref = spice.dut(cell, "pex"), reference_dut()
-    jobs = [(dut_, c, n, h, tr, tf) for n in cell.subckt.internal_nets for h in (0, 1)]
-    jobs += [(ref, c, REFERENCE_NODE, h, tr, tf) for h in (0, 1)]
+    dut_ = strike_dut(cell)
+    found = diffusions(dut_)
+    nets = cell.subckt.internal_nets
+    singles = [(n, d, h, tr, tf) for n, d in node_directions(dut_, nets) for h in (0, 1) for tr, tf in SHAPES]
+    pairs = storage_pairs(cell)
+    spacing = pair_spacings(cell, pairs)
+    doubles = [(a, da, b, db, h, tr, tf) for a, b in pairs
+               for da, db in product(directions(dut_, a, found), directions(dut_, b, found))
+               for h in (0, 1) for tr, tf in SHAPES]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        kept = [pool.submit(retention, dut_, c, h) for h in (0, 1)]
-        figures = list(pool.map(qcrit_job, jobs))
-        kept = [k.result() for k in kept]
-    print(f"{cell.name} at {c.name}: critical charge in hold, tr = {tr * 1e12:g} ps, tf = {tf * 1e12:g} ps "
-          f"({dut_.view} netlist; {REFERENCE} from the kit CDL)")
-    rows = ["node\theld\tqcrit_fC\ttr_ps\ttf_ps"]
-    for (d, _, n, h, *_), fc in zip(jobs, figures):
-        print(f"  {_row_name(d, n):<20} held {h}: {fc} fC")
-        rows.append(f"{_row_name(d, n)}\t{h}\t{fc}\t{tr * 1e12:g}\t{tf * 1e12:g}")
-    out = ROOT / "reports" / f"qcrit_{cell.name}_{c.name}.tsv"
-    replace_file(out, "\n".join(rows) + "\n")
-    print(f"wrote {out.relative_to(ROOT)}")
+        level = dict(zip((0, 1), pool.map(levels, [dut_] * 2, [c] * 2, (0, 1))))
+        kept = [pool.submit(retention, dut_, c, h) for h in (0, 1)] if not isinstance(cell, KitCell) else None
+        disturbs = [(n, d, h) for n in cell.meta["storage_nodes"] for d in directions(dut_, n, found)
+                    for h in (0, 1) if (level[h][n] < c.vdd / 2) == (d == "up")]
+        disturbed = pool.map(disturb_job, [(dut_, c, h, n, d) for n, d, h in disturbs])
+        probed = pool.map(probe_job, [(dut_, c, h, n, level[h][n]) for n in nets for h in (0, 1)])
+        single_fc = pool.map(qcrit_job, [(dut_, c, h, [(n, d)], tr, tf) for n, d, h, tr, tf in singles])
+        double_fc = pool.map(qcrit_job, [(dut_, c, h, [(a, da), (b, db)], tr, tf)
+                                         for a, da, b, db, h, tr, tf in doubles])
+        rows = [[n, diffusion_kind(found, n), d, h, f"{tr * 1e12:g}", f"{tf * 1e12:g}", up, gl]
+                for (n, d, h, tr, tf), (up, gl) in zip(singles, single_fc)]
+        pair_rows = [[a, da, b, db, f"{spacing[(a, b)]:.3f}", h, f"{tr * 1e12:g}", f"{tf * 1e12:g}", up]
+                     for (a, da, b, db, h, tr, tf), (up, _) in zip(doubles, double_fc)]
+        float_rows = [[n, h, f"{level[h][n]:.3f}", f"{m:.3f}", "yes" if floats(m) else "no"]
+                      for (n, h), m in zip([(n, h) for n in nets for h in (0, 1)], probed)]
+        disturb_rows = [[n, d, h, f"{level[h][n]:.3f}", t] for (n, d, h), t in zip(disturbs, disturbed)]
+        kept = [k.result() for k in kept] if kept else None
+    print(f"{cell.name} at {c.name}: critical charge in hold ({dut_.view} netlist), upset and glitch, "
+          f"both pulse shapes; the paper's 1 pC is {PAPER_QCRIT * 1e15:g} fC")
+    for r in rows:
+        print(f"  {r[0]:<8} {r[1]:<2} {r[2]:<4} held {r[3]} {r[4]}/{r[5]} ps: upset {r[6]} fC, glitch {r[7]} fC")
+    _tsv(report_path("qcrit", cell.name, c.name), QCRIT_HEAD, rows)
+    _tsv(report_path("pairs", cell.name, c.name), PAIRS_HEAD, pair_rows)
+    _tsv(report_path("floating", cell.name, c.name), FLOAT_HEAD, float_rows)
+    _tsv(report_path("disturb", cell.name, c.name), DISTURB_HEAD, disturb_rows)
+    if kept:
+        _write_retention(cell, c, dut_, kept)
+    from .datasheet import DATASHEET, write_datasheet
+    from .targets import UNMET, write_unmet
+    write_unmet()
+    write_datasheet()
+    print(f"wrote {UNMET.relative_to(ROOT)} and {DATASHEET.relative_to(ROOT)}")
+    return 0
 
+
+def _write_retention(cell: Cell, c: spice.Corner, dut_: spice.Dut, kept: list):
     def text(t):
         return f">{RETENTION_TSTOP * 1e6:g} us" if math.isinf(t) else f"{t * 1e6:.3g} us"
     worst = min(range(2), key=lambda h: kept[h])
@@ -275,4 +557,3 @@ def qcrit_command(args) -> int:
     replace_file(rep, line)
     print(line, end="")
     print(f"wrote {rep.relative_to(ROOT)}")
-    return 0

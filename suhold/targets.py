@@ -1,16 +1,19 @@
 """The targets a cell's issue sets (the [targets] table of its cell.toml), measured on the
-committed views. The ones not met are the rows of reports/unmet.md, the one list of unmet
-figures that CI prints; `char` rewrites it with the Liberty files."""
+committed views and reports. The ones not met are the rows of reports/unmet.md, the one list
+of unmet figures that CI prints; `char` and `qcrit` rewrite it."""
+import csv
+import math
 from dataclasses import dataclass
 
 from . import liberty
 from .cells import Cell, all_cells
-from .kit import ROOT, replace_file
+from .kit import ROOT, SuholdError, replace_file
 
 UNMET = ROOT / "reports" / "unmet.md"
 HEADER = ("# Unmet figures\n\n"
           "The one list of figures not yet met. CI prints it on every run; no release is cut while "
-          "it holds a row. Written by `python -m suhold char` from the targets in each cell.toml.\n\n"
+          "it holds a row. Written by `python -m suhold char` and `qcrit` from the targets in each "
+          "cell.toml.\n\n"
           "| figure | target | measured | where |\n|---|---|---|---|\n")
 
 
@@ -20,16 +23,30 @@ class Target:
     figure: str      # what is measured
     limit: float     # the measured value may not exceed it
     rule: str        # how the limit is set
-    measured: float
+    measured: float  # nan: not yet measured
     unit: str
+    at_least: bool = False   # the limit is a floor, not a ceiling
+    where: str = ""          # what gave the measured figure
 
     @property
     def met(self) -> bool:
-        return self.measured <= self.limit
+        if math.isnan(self.measured):
+            return False
+        return self.measured >= self.limit if self.at_least else self.measured <= self.limit
+
+    @property
+    def limit_text(self) -> str:
+        return f"{'>=' if self.at_least else '<='} {self.limit:.1f} {self.unit} ({self.rule})"
+
+    @property
+    def measured_text(self) -> str:
+        if math.isnan(self.measured):
+            return "not yet measured"
+        value = f"> {self.limit:.1f}" if math.isinf(self.measured) else f"{self.measured:.1f}"
+        return f"{value} {self.unit}{f' ({self.where})' if self.where else ''}"
 
     def row(self) -> str:
-        return (f"| {self.cell}: {self.figure} | <= {self.limit:.1f} {self.unit} ({self.rule}) | "
-                f"{self.measured:.1f} {self.unit} | cells/{self.cell}/cell.toml |")
+        return f"| {self.cell}: {self.figure} | {self.limit_text} | {self.measured_text} | cells/{self.cell}/cell.toml |"
 
 
 def target_figures(f: dict) -> dict:
@@ -55,16 +72,58 @@ def evaluate(cell: Cell, figures: dict) -> list:
     return out
 
 
-def library_targets(typ_path) -> list:
+def library_targets() -> list:
+    from .char import lib_path
     from .datasheet import lib_figures
-    typ = liberty.read(typ_path)
+    typ = liberty.read(lib_path("typ"))
     return [tg for cell in all_cells()
             for tg in evaluate(cell, target_figures(lib_figures(typ, cell.name, cell.meta)))]
+
+
+STRIKE_CORNERS = ("typ", "slow")
+STRIKE_SHAPE = ("5", "50")   # tr, tf (ps) of the hold-upset target
+
+
+def strike_rows(cell: str, corner: str):
+    """The rows of reports/qcrit_<cell>_<corner>.tsv as dicts; None if not yet run."""
+    from .strike import QCRIT_HEAD
+    path = ROOT / "reports" / f"qcrit_{cell}_{corner}.tsv"
+    if not path.exists():
+        return None
+    rows = csv.DictReader(path.open(), delimiter="\t")
+    if rows.fieldnames != QCRIT_HEAD:
+        raise SuholdError(f"{path.relative_to(ROOT)}: columns {rows.fieldnames}, not {QCRIT_HEAD}: "
+                          f"rerun python -m suhold qcrit {cell} --corner {corner}")
+    return list(rows)
+
+
+def strike_targets(cell: Cell, tables: dict) -> list:
+    """qcrit_hold_fC: no upset in hold at any internal node, any held value and allowed
+    direction, below that charge, with 5/50 ps pulses, at each corner; tables: corner -> rows."""
+    from .strike import fc_value
+    t = cell.meta.get("targets", {})
+    if "qcrit_hold_fC" not in t:
+        return []
+    out = []
+    for corner in STRIKE_CORNERS:
+        rows = [r for r in tables.get(corner) or [] if (r["tr_ps"], r["tf_ps"]) == STRIKE_SHAPE]
+        worst = min(rows, key=lambda r: fc_value(r["upset_fC"]), default=None)
+        measured = fc_value(worst["upset_fC"]) if worst else math.nan
+        where = f"{worst['node']} struck {worst['direction']}, held {worst['held']}" if worst else ""
+        out.append(Target(cell.name, f"smallest upset charge in hold, any internal node, 5/50 ps, {corner}",
+                          t["qcrit_hold_fC"], "issue 6: no upset up to 2 pC", measured, "fC", True,
+                          where if measured < t["qcrit_hold_fC"] else ""))
+    return out
+
+
+def all_targets() -> list:
+    return library_targets() + [tg for cell in all_cells() for tg in strike_targets(
+        cell, {c: strike_rows(cell.name, c) for c in STRIKE_CORNERS})]
 
 
 def unmet_text(targets) -> str:
     return HEADER + "".join(tg.row() + "\n" for tg in targets if not tg.met)
 
 
-def write_unmet(typ_path):
-    replace_file(UNMET, unmet_text(library_targets(typ_path)))
+def write_unmet():
+    replace_file(UNMET, unmet_text(all_targets()))

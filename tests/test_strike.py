@@ -1,17 +1,17 @@
-"""Strike benches on su_dynlat_1: flips, no flips, bad input, the committed critical charge,
-and a damaged cell caught by the bench."""
+"""The strike model: polarity by diffusion, the command line, each verdict's limit from both
+sides, the issue's figures as constants, and damage the model must catch."""
 import re
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 
+import numpy as np
 import pytest
 
 from suhold import spice, strike
 from suhold.cells import get_cell
 from suhold.kit import ROOT, SuholdError
 
-CELL = "su_dynlat_1"
+DYN, SEH = "su_dynlat_1", "su_sehlat_1"
 
 
 def run_cli(*args):
@@ -19,27 +19,81 @@ def run_cli(*args):
                           capture_output=True)
 
 
-def held_lines(out):
-    return [l for l in out.splitlines() if re.match(r"\s+held [01]:", l)]
+def verdicts(out):
+    """{(held, direction): 'UPSET' | 'GLITCH' | 'held'} from the strike command's lines."""
+    return {(int(h), d): v.split(":")[0].split()[0]
+            for h, d, v in re.findall(r"^\s+held ([01]), struck (up|down): Q ends at \S+ V: (.*)$", out, re.M)}
 
 
-def test_large_charge_flips():
-    p = run_cli("strike", CELL, "--node", "S", "--state", "hold", "--q", "200f", "--corner", "slow")
+def test_constants_are_the_issues():
+    """Issue 6: up to 2 pC, 5/50 and 10/200 ps pulses, the paper's 1 pC beside; su_sehlat_1's
+    target: no upset below 2 pC."""
+    assert strike.QHI == pytest.approx(2e-12)
+    assert strike.SHAPES == ((5e-12, 50e-12), (10e-12, 200e-12))
+    assert strike.PAPER_QCRIT == pytest.approx(1e-12)
+    assert get_cell(SEH).meta["targets"]["qcrit_hold_fC"] == 2000
+    assert strike.WINDOW == pytest.approx(10e-9)      # the window the datasheet states
+
+
+def test_polarity_of_the_hardened_latch():
+    """PDH touches p+ only, NDH n+ only (the cell's defence), DH both, from the extracted netlist."""
+    dut_ = spice.dut(get_cell(SEH), "pex")
+    found = strike.diffusions(dut_)
+    kinds = {n: strike.diffusion_kind(found, n) for n in get_cell(SEH).subckt.internal_nets}
+    assert kinds == {"DB": "pn", "DD": "pn", "GN": "pn", "PDH": "p", "NDH": "n", "DH": "pn", "PS": "p", "NS": "n"}
+    assert strike.directions(dut_, "PDH") == ["up"] and strike.directions(dut_, "NDH") == ["down"]
+    assert strike.directions(dut_, "DH") == ["up", "down"]
+
+
+def p4_as_nmos(dut_):
+    """The extracted netlist with P4 (gate GN, between DD and PDH) made an NMOS on VSS."""
+    text, n = re.subn(r"^(X\S+ (?:PDH GN DD|DD GN PDH)) VDD sg13_lv_pmos", r"\1 VSS sg13_lv_nmos",
+                      dut_.text, flags=re.M)
+    assert n == 3, "P4 is three fingers"
+    return spice.Dut(dut_.cell, dut_.view, text, dut_.ports)
+
+
+def test_p4_made_nmos_makes_pdh_mixed():
+    dut_ = p4_as_nmos(spice.dut(get_cell(SEH), "pex"))
+    found = strike.diffusions(dut_)
+    assert strike.diffusion_kind(found, "PDH") == "pn"
+    assert "p+" in strike.describe(found, "PDH") and "n+" in strike.describe(found, "PDH")
+    hits = strike.node_directions(dut_, get_cell(SEH).subckt.internal_nets)
+    assert ("PDH", "up") in hits and ("PDH", "down") in hits
+    assert ("NDH", "up") not in hits
+
+
+def test_upward_strike_on_ndh_is_refused():
+    p = run_cli("strike", SEH, "--node", "NDH", "--direction", "up", "--q", "20f")
+    assert p.returncode != 0
+    err = p.stderr.strip().splitlines()
+    assert len(err) == 1, p.stderr
+    assert "NDH" in err[0] and "cannot be struck up" in err[0] and "n+ diffusion only" in err[0]
+
+
+def test_strike_prints_the_direction_and_why():
+    p = run_cli("strike", SEH, "--node", "PDH", "--q", "20f", "--data", "0")
     assert p.returncode == 0, p.stderr
-    assert "tr = 5 ps, tf = 50 ps" in p.stdout
-    lines = held_lines(p.stdout)
-    assert len(lines) == 2 and all(l.endswith("FLIPPED") for l in lines), p.stdout
+    assert re.search(r"PDH touches p\+ only \(.*\): struck up$", p.stdout, re.M), p.stdout
+    assert "tr = 5 ps, tf = 50 ps" in p.stdout and "judged 10 ns after the pulse start" in p.stdout
+    assert verdicts(p.stdout) == {(0, "up"): "held"}
 
 
-def test_tiny_charge_does_not_flip():
-    p = run_cli("strike", CELL, "--node", "S", "--q", "0.5f", "--corner", "slow")
+def test_large_charge_upsets_the_dynamic_node_only_toward_the_other_rail():
+    """S stores !Q: held 0 puts S high, where only a downward strike can move it."""
+    p = run_cli("strike", DYN, "--node", "S", "--q", "200f", "--corner", "slow")
     assert p.returncode == 0, p.stderr
-    lines = held_lines(p.stdout)
-    assert len(lines) == 2 and all(l.endswith(": held") for l in lines), p.stdout
+    assert verdicts(p.stdout) == {(0, "up"): "held", (0, "down"): "UPSET", (1, "up"): "UPSET", (1, "down"): "held"}
+
+
+def test_tiny_charge_does_not_upset():
+    p = run_cli("strike", DYN, "--node", "S", "--q", "0.5f", "--corner", "slow")
+    assert p.returncode == 0, p.stderr
+    assert set(verdicts(p.stdout).values()) == {"held"}, p.stdout
 
 
 def test_unknown_node_is_one_error_line():
-    p = run_cli("strike", CELL, "--node", "NOPE", "--q", "20f")
+    p = run_cli("strike", DYN, "--node", "NOPE", "--q", "20f")
     assert p.returncode != 0
     err = p.stderr.strip().splitlines()
     assert len(err) == 1 and "unknown node 'NOPE'" in err[0], p.stderr
@@ -47,32 +101,66 @@ def test_unknown_node_is_one_error_line():
         assert n in err[0]
 
 
-def _same_qcrit(got, want):
-    """Equal bounds ('>1000') or figures within 5 %."""
-    if want[0] in "<>" or got[0] in "<>":
-        return got == want
-    return abs(float(got) - float(want)) <= 0.05 * float(want)
+# ---- each verdict just past its limit, from both sides ------------------------------------
+
+C = spice.corner("typ")
+HALF = C.vdd / 2
 
 
-@pytest.mark.parametrize("cell, node", [(CELL, "S"), ("su_sehlat_1", "NDH")])
-def test_committed_qcrit_is_reproduced(cell, node):
-    tsv = (ROOT / "reports" / f"qcrit_{cell}_slow.tsv").read_text().splitlines()
-    head = tsv[0].split("\t")
-    assert head == ["node", "held", "qcrit_fC", "tr_ps", "tf_ps"]
-    rows = {int(r[1]): r for r in (l.split("\t") for l in tsv[1:]) if r[0] == node}
-    assert sorted(rows) == [0, 1]
-    c = spice.corner("slow")
-    dut_ = spice.dut(get_cell(cell), "pex")
-    jobs = [(dut_, c, node, h, float(rows[h][3]) * 1e-12, float(rows[h][4]) * 1e-12) for h in (0, 1)]
-    with ProcessPoolExecutor(max_workers=strike.WORKERS) as pool:
-        fresh = list(pool.map(strike.qcrit_job, jobs))
-    for h, got in zip((0, 1), fresh):
-        assert _same_qcrit(got, rows[h][2]), (h, got, rows[h])
+def waves(q, node=None):
+    """Q (and one storage node) as straight lines from T_STRIKE to the window's end."""
+    t = np.linspace(0, strike.T_STRIKE + strike.WINDOW, 101)
+    w = {"time": t, "v(q)": np.interp(t, [0, strike.T_STRIKE, t[-1]], q)}
+    if node:
+        w[strike._v("N")] = np.interp(t, [0, strike.T_STRIKE, t[-1]], node)
+    return w
 
 
-def damaged_dut():
+@pytest.mark.parametrize("eps, upset", [(1e-3, True), (-1e-3, False)])
+def test_q_just_past_half_vdd_at_the_window_end(eps, upset):
+    got = strike.judge(waves([C.vdd, C.vdd, HALF - eps]), C, 1, "v(q)", [], strike.T_STRIKE,
+                       strike.T_STRIKE + strike.WINDOW)
+    assert got.upset == upset and got.glitch == upset
+
+
+@pytest.mark.parametrize("eps, glitch", [(1e-3, True), (-1e-3, False)])
+def test_q_dipping_just_past_half_vdd_is_a_glitch(eps, glitch):
+    t1 = strike.T_STRIKE + strike.WINDOW
+    w = waves([0, 0, 0])
+    w["v(q)"] = np.where((w["time"] > strike.T_STRIKE) & (w["time"] < t1 / 2 + 1e-9), HALF + eps, 0.0)
+    got = strike.judge(w, C, 0, "v(q)", [], strike.T_STRIKE, t1)
+    assert got.glitch == glitch and not got.upset
+
+
+@pytest.mark.parametrize("level", [0.35, 0.9])      # a node a threshold from its rail, either side
+@pytest.mark.parametrize("eps, upset", [(1e-3, True), (-1e-3, False)])
+def test_storage_node_just_past_half_way_to_its_other_rail(level, eps, upset):
+    other = C.vdd if level < HALF else 0.0
+    end = level + (0.5 + eps) * (other - level)
+    got = strike.judge(waves([C.vdd] * 3, [level, level, end]), C, 1, "v(q)", ["N"], strike.T_STRIKE,
+                       strike.T_STRIKE + strike.WINDOW)
+    assert got.upset == upset and not got.glitch
+
+
+@pytest.mark.parametrize("moved, floating", [(0.5 + 1e-3, True), (0.5 - 1e-3, False)])
+def test_floating_just_past_half_way(moved, floating):
+    assert strike.floats(moved) == floating
+
+
+@pytest.mark.parametrize("factor, ok", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_injected_charge_within_one_percent(factor, ok, tmp_path):
+    if ok:
+        strike.check_charge(factor * 20e-15, 20e-15, tmp_path)
+    else:
+        with pytest.raises(SuholdError, match="by more than 1 %"):
+            strike.check_charge(factor * 20e-15, 20e-15, tmp_path)
+
+
+# ---- damage ----------------------------------------------------------------------------
+
+def output_cut_from_s():
     """The CDL-based DUT with the output inverter's gate moved from S to GN."""
-    d = spice.dut(get_cell(CELL), "cdl")
+    d = spice.dut(get_cell(DYN), "cdl")
     text, n = re.subn(r"^(XM[NP]_Q Q) S ", r"\1 GN ", d.text, flags=re.M)
     assert n == 2
     return spice.Dut(d.cell, d.view, text, d.ports)
@@ -81,12 +169,12 @@ def damaged_dut():
 def test_storage_node_cut_from_output_is_caught():
     c = spice.corner("slow")
     pulse = strike.Pulse(0.5e-15, 5e-12, 50e-12)
-    good = spice.dut(get_cell(CELL), "cdl")
+    good = spice.dut(get_cell(DYN), "cdl")
     for held in (0, 1):
+        hits = [("S", "up" if held else "down")]
         # the intact CDL netlist passes the same bench
-        ok = strike.strike_once(good, c, "S", held, pulse,
-                                spice.runs_dir("test_strike", "good", f"held{held}"))
-        assert not ok.flipped
+        ok = strike.strike_once(good, c, held, hits, pulse, spice.runs_dir("test_strike", "good", f"held{held}"))
+        assert not ok.upset
         with pytest.raises(SuholdError, match="does not store D"):
-            strike.strike_once(damaged_dut(), c, "S", held, pulse,
+            strike.strike_once(output_cut_from_s(), c, held, hits, pulse,
                                spice.runs_dir("test_strike", "damaged", f"held{held}"))

@@ -1,9 +1,11 @@
 """Targets of the cells (cell.toml [targets]): their limits are the issue's figures, a figure
 just past its limit is reported unmet and one just within is met, and the committed
-reports/unmet.md is what the committed Liberty gives."""
+reports/unmet.md is what the committed Liberty and critical-charge tables give."""
+import math
+
 import pytest
 
-from suhold import char, targets
+from suhold import targets
 from suhold.cells import get_cell
 
 KEYS = ["ckq_rise", "ckq_fall", "area"]
@@ -30,5 +32,28 @@ def test_a_figure_just_past_its_limit_is_unmet(key, delta, met):
     assert (text.count("\n| su_") == 0) == met
 
 
+def _qcrit_rows(upset_fc):
+    """A qcrit table whose worst 5/50 ps row has this upset figure (and a worse 10/200 row,
+    which the target does not read)."""
+    row = dict(node="GN", diffusion="pn", direction="down", held="1", glitch_fC=">2000")
+    return [dict(row, tr_ps="5", tf_ps="50", upset_fC=upset_fc), dict(row, node="DH", tr_ps="5", tf_ps="50",
+            upset_fC=">2000"), dict(row, tr_ps="10", tf_ps="200", upset_fC="1")]
+
+
+@pytest.mark.parametrize("upset, met", [(">2000", True), ("2000.01", True), ("1999.99", False)])
+def test_hold_upset_charge_just_past_its_floor(upset, met):
+    found = targets.strike_targets(get_cell(CELL), {"typ": _qcrit_rows(upset), "slow": _qcrit_rows(">2000")})
+    assert [tg.met for tg in found] == [met, True]
+    assert found[0].limit == 2000 and found[0].at_least
+    if not met:
+        assert "GN struck down, held 1" in found[0].row()
+
+
+def test_hold_upset_not_yet_measured_is_unmet():
+    found = targets.strike_targets(get_cell(CELL), {"typ": None, "slow": _qcrit_rows(">2000")})
+    assert [tg.met for tg in found] == [False, True] and math.isnan(found[0].measured)
+    assert "not yet measured" in found[0].row()
+
+
 def test_committed_unmet_list_is_current():
-    assert targets.UNMET.read_text() == targets.unmet_text(targets.library_targets(char.lib_path("typ")))
+    assert targets.UNMET.read_text() == targets.unmet_text(targets.all_targets())

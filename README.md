@@ -24,8 +24,8 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
     klayout -b -r macros/su_cell.rb -rd cell=su_sehlat_1 -rd out=build/su_sehlat_1.gds
     python -m suhold check su_sehlat_1           # kit DRC (cell and abutment array), template deck, LVS,
                                                  # Magic extraction, ngspice vs the Verilog model, XOR, LEF
-    python -m suhold strike su_sehlat_1 --node PDH --state hold --q 20f
-    python -m suhold qcrit su_sehlat_1 --corner slow
+    python -m suhold strike su_sehlat_1 --node PDH --state hold --q 20f   # [--direction up|down]
+    python -m suhold qcrit su_sehlat_1 --corner slow      # also: qcrit sg13g2_dlhq_1 (the kit reference)
     python -m suhold char --corner typ           # Liberty, Verilog specify, datasheet, unmet list
     make block                                   # ORFS block, merged-GDS DRC and LVS, OpenSTA, gate-level sim
 
@@ -38,7 +38,10 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
   `su_template.drc` (the project's own Ruby DRC deck).
 - `suhold/`: every tool driver (`python -m suhold ...`).
 - `views/`: generated, committed: LEF, Liberty (typ, slow), Verilog with specify delays.
-- `reports/`: datasheet, critical charge, retention, block report, and `unmet.md`, the one
+- `reports/`: datasheet, strike reports per cell and corner (`qcrit_`: critical charge per node,
+  direction, held value and pulse shape, upset and glitch; `pairs_`: node pairs, their layout
+  spacing and critical charge struck together; `floating_`: nets left floating in hold;
+  `disturb_`: how long a storage node may be held at a rail), retention, block report, and `unmet.md`, the one
   list of unmet figures that CI prints. `char` writes it from the `[targets]` of each
   `cell.toml` (the figures an issue set) measured on the fresh Liberty; the datasheet shows every
   target, met or not.

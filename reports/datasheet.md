@@ -44,40 +44,105 @@ PASS  XOR vs kit cells       Activ, GatPoly, Metal1 differ from all 84 kit cells
 PASS  LEF                    equals the regenerated LEF
 ```
 
-### Critical charge per node (su_dynlat_1; filled by `python -m suhold qcrit`)
+### Strike in hold (su_dynlat_1; filled by `python -m suhold qcrit`)
 
-In hold, every internal node struck toward the rail opposite its level, whatever its diffusions touch: a node on p+ only (or n+ only) is also struck the way no particle can move it, so its lower figure may be unphysical. The paper's 1 pC is 1000 fC, the top of the search.
+Extracted netlist (Magic). Each internal net is struck only the way its diffusions allow (p+ only: up; n+ only: down; both: both), with D moved to the opposite value before the strike. Upset: Q on the wrong side of VDD/2, or a storage node more than half-way to its other rail, 10 ns after the pulse start; glitch: Q crossed VDD/2 in that window (a floating node left just past half-way can upset below the glitch charge). Figures in fC for tr/tf = 5/50 ps, 10/200 ps; '>2000': nothing flips up to 2 pC. The paper's 1 pC (1000 fC) is shown beside each, never a pass mark. The window is 50 times the longer pulse's tf; near the critical charge a run may linger about half-way for most of it (the state resolves slowly there), so a figure is the charge that leaves the state wrong at the window's end.
 
-typ (from reports/qcrit_su_dynlat_1_typ.tsv):
+Smallest upset charge, 5/50 ps: typ 4.335 fC (PM up, held 1); slow 3.86 fC (PM up, held 1).
+Smallest glitch charge, 5/50 ps: typ 5.98 fC (PM up, held 1); slow 5.223 fC (PM up, held 1).
+The kit's sg13g2_dlhq_1 on this bench, upset: typ 10.13 fC (qint down, held 1); slow 8.149 fC (qint down, held 1).
 
-| node | held | qcrit_fC | tr_ps | tf_ps |
-|---|---|---|---|---|
-| GN | 0 | >1000 | 5 | 50 |
-| GN | 1 | >1000 | 5 | 50 |
-| PM | 0 | 5.843 | 5 | 50 |
-| PM | 1 | >1000 | 5 | 50 |
-| S | 0 | 5.843 | 5 | 50 |
-| S | 1 | 5.28 | 5 | 50 |
-| NM | 0 | >1000 | 5 | 50 |
-| NM | 1 | 5.28 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 0 | 12.41 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 1 | 8.601 | 5 | 50 |
+typ (reports/qcrit_su_dynlat_1_typ.tsv):
 
-slow (from reports/qcrit_su_dynlat_1_slow.tsv):
+| node | diffusion | direction | held | upset 5/50 | glitch 5/50 | upset 10/200 | glitch 10/200 | 5/50 upset vs paper's 1000 fC |
+|---|---|---|---|---|---|---|---|---|
+| GN | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 1 | 23.05 | 24.9 | 59.61 | 61.96 | below |
+| PM | p | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| PM | p | up | 1 | 4.335 | 5.98 | 4.335 | 5.994 | below |
+| S | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| S | pn | up | 1 | 4.335 | 5.98 | 4.335 | 5.994 | below |
+| S | pn | down | 0 | 4.431 | 6.053 | 4.42 | 6.082 | below |
+| S | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| NM | n | down | 0 | 4.42 | 6.053 | 4.42 | 6.082 | below |
+| NM | n | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
 
-| node | held | qcrit_fC | tr_ps | tf_ps |
-|---|---|---|---|---|
-| GN | 0 | >1000 | 5 | 50 |
-| GN | 1 | >1000 | 5 | 50 |
-| PM | 0 | 5.14 | 5 | 50 |
-| PM | 1 | >1000 | 5 | 50 |
-| S | 0 | 5.14 | 5 | 50 |
-| S | 1 | 4.687 | 5 | 50 |
-| NM | 0 | >1000 | 5 | 50 |
-| NM | 1 | 4.687 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 0 | 9.078 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 1 | 6.793 | 5 | 50 |
+slow (reports/qcrit_su_dynlat_1_slow.tsv):
 
+| node | diffusion | direction | held | upset 5/50 | glitch 5/50 | upset 10/200 | glitch 10/200 | 5/50 upset vs paper's 1000 fC |
+|---|---|---|---|---|---|---|---|---|
+| GN | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 1 | 16.35 | 17.84 | 38.48 | 40.09 | below |
+| PM | p | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| PM | p | up | 1 | 3.86 | 5.223 | 3.86 | 5.235 | below |
+| S | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| S | pn | up | 1 | 3.87 | 5.223 | 3.86 | 5.235 | below |
+| S | pn | down | 0 | 4.003 | 5.402 | 4.003 | 5.429 | below |
+| S | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| NM | n | down | 0 | 4.003 | 5.402 | 3.993 | 5.429 | below |
+| NM | n | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+
+Node pairs: the smallest distance between the two nets' source/drain diffusion (Activ of their transistors' S/D terminals, from the kit LVS's cross-reference of the layout), and the critical charge when both are struck at once with equal charge, each in an allowed direction (charge per node).
+
+typ (reports/pairs_su_dynlat_1_typ.tsv):
+
+| pair | spacing (um) | directions | held | upset 5/50 | upset 10/200 |
+|---|---|---|---|---|---|
+| S-GN | 0.950 | up/up | 0 | >2000 | >2000 |
+| S-GN | 0.950 | up/up | 1 | 4.335 | 4.335 |
+| S-GN | 0.950 | up/down | 0 | >2000 | >2000 |
+| S-GN | 0.950 | up/down | 1 | 4.335 | 4.335 |
+| S-GN | 0.950 | down/up | 0 | 4.442 | 4.431 |
+| S-GN | 0.950 | down/up | 1 | >2000 | >2000 |
+| S-GN | 0.950 | down/down | 0 | 4.409 | 4.409 |
+| S-GN | 0.950 | down/down | 1 | >2000 | >2000 |
+| S-PM | 0.130 | up/up | 0 | >2000 | >2000 |
+| S-PM | 0.130 | up/up | 1 | 2.166 | 2.166 |
+| S-PM | 0.130 | down/up | 0 | 9.285 | 9.285 |
+| S-PM | 0.130 | down/up | 1 | >2000 | >2000 |
+| S-NM | 0.130 | up/down | 0 | >2000 | >2000 |
+| S-NM | 0.130 | up/down | 1 | 9.152 | 9.285 |
+| S-NM | 0.130 | down/down | 0 | 2.214 | 2.208 |
+| S-NM | 0.130 | down/down | 1 | >2000 | >2000 |
+
+slow (reports/pairs_su_dynlat_1_slow.tsv):
+
+| pair | spacing (um) | directions | held | upset 5/50 | upset 10/200 |
+|---|---|---|---|---|---|
+| S-GN | 0.950 | up/up | 0 | >2000 | >2000 |
+| S-GN | 0.950 | up/up | 1 | 3.87 | 3.86 |
+| S-GN | 0.950 | up/down | 0 | >2000 | >2000 |
+| S-GN | 0.950 | up/down | 1 | 3.87 | 3.86 |
+| S-GN | 0.950 | down/up | 0 | 4.013 | 4.013 |
+| S-GN | 0.950 | down/up | 1 | >2000 | >2000 |
+| S-GN | 0.950 | down/down | 0 | 3.993 | 3.993 |
+| S-GN | 0.950 | down/down | 1 | >2000 | >2000 |
+| S-PM | 0.130 | up/up | 0 | >2000 | >2000 |
+| S-PM | 0.130 | up/up | 1 | 1.933 | 1.933 |
+| S-PM | 0.130 | down/up | 0 | 8.288 | 8.328 |
+| S-PM | 0.130 | down/up | 1 | >2000 | >2000 |
+| S-NM | 0.130 | up/down | 0 | >2000 | >2000 |
+| S-NM | 0.130 | up/down | 1 | 8.051 | 8.268 |
+| S-NM | 0.130 | down/down | 0 | 2 | 2 |
+| S-NM | 0.130 | down/down | 1 | >2000 | >2000 |
+
+Floating nodes in hold: nets that a 10 nA probe toward the other rail moves more than half-way there within 1 us (by simulation; D opposite).
+
+- typ, storing 0: PM, S, NM
+- typ, storing 1: PM, S, NM
+- slow, storing 0: PM, S, NM
+- slow, storing 1: PM, S, NM
+
+Tolerated disturbance: the longest time a storage node may be held at the rail a strike can push it to (through 10 ohm) and then released, without an upset.
+
+- typ, S held up while storing 1 (from -0.273 V): <1 ps
+- typ, S held down while storing 0 (from 1.524 V): <1 ps
+- slow, S held up while storing 1 (from -0.228 V): <1 ps
+- slow, S held down while storing 0 (from 1.370 V): <1 ps
 
 ### Retention (su_dynlat_1, slow; filled by `python -m suhold qcrit`)
 
@@ -107,11 +172,13 @@ Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q ri
 - typ: this bench 204/207, KIT-NOTES 204/207
 - slow: this bench 304/312, KIT-NOTES 304/312
 
-| target | limit | measured (typ, extracted) | |
+| target | limit | measured | |
 |---|---|---|---|
 | CK-Q rise, extracted, typ | <= 330.2 ps (1.3 x sg13g2_dlhq_1 extracted 254 ps) | 300.0 ps | met |
 | CK-Q fall, extracted, typ | <= 344.5 ps (1.3 x sg13g2_dlhq_1 extracted 265 ps) | 290.4 ps | met |
 | area | <= 49.4 um2 (1.6 x sg13g2_dlhq_1 30.84 um2) | 39.9 um2 | met |
+| smallest upset charge in hold, any internal node, 5/50 ps, typ | >= 2000.0 fC (issue 6: no upset up to 2 pC) | 34.0 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
+| smallest upset charge in hold, any internal node, 5/50 ps, slow | >= 2000.0 fC (issue 6: no upset up to 2 pC) | 24.7 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
 
 ### Sign-off (su_sehlat_1; filled by `python -m suhold check`)
 
@@ -128,61 +195,247 @@ PASS  XOR vs kit cells       Activ, GatPoly, Metal1 differ from all 84 kit cells
 PASS  LEF                    equals the regenerated LEF
 ```
 
-### Critical charge per node (su_sehlat_1; filled by `python -m suhold qcrit`)
+### Strike in hold (su_sehlat_1; filled by `python -m suhold qcrit`)
 
-In hold, every internal node struck toward the rail opposite its level, whatever its diffusions touch: a node on p+ only (or n+ only) is also struck the way no particle can move it, so its lower figure may be unphysical. The paper's 1 pC is 1000 fC, the top of the search.
+Extracted netlist (Magic). Each internal net is struck only the way its diffusions allow (p+ only: up; n+ only: down; both: both), with D moved to the opposite value before the strike. Upset: Q on the wrong side of VDD/2, or a storage node more than half-way to its other rail, 10 ns after the pulse start; glitch: Q crossed VDD/2 in that window (a floating node left just past half-way can upset below the glitch charge). Figures in fC for tr/tf = 5/50 ps, 10/200 ps; '>2000': nothing flips up to 2 pC. The paper's 1 pC (1000 fC) is shown beside each, never a pass mark. The window is 50 times the longer pulse's tf; near the critical charge a run may linger about half-way for most of it (the state resolves slowly there), so a figure is the charge that leaves the state wrong at the window's end.
 
-typ (from reports/qcrit_su_sehlat_1_typ.tsv):
+Smallest upset charge, 5/50 ps: typ 34.02 fC (GN down, held 1); slow 24.66 fC (GN down, held 1).
+Smallest glitch charge, 5/50 ps: typ 26.58 fC (DH down, held 0); slow 17.08 fC (DH down, held 0).
+The kit's sg13g2_dlhq_1 on this bench, upset: typ 10.13 fC (qint down, held 1); slow 8.149 fC (qint down, held 1).
 
-| node | held | qcrit_fC | tr_ps | tf_ps |
-|---|---|---|---|---|
-| DB | 0 | >1000 | 5 | 50 |
-| DB | 1 | >1000 | 5 | 50 |
-| DD | 0 | >1000 | 5 | 50 |
-| DD | 1 | >1000 | 5 | 50 |
-| GN | 0 | >1000 | 5 | 50 |
-| GN | 1 | >1000 | 5 | 50 |
-| PDH | 0 | >1000 | 5 | 50 |
-| PDH | 1 | 9.099 | 5 | 50 |
-| NDH | 0 | 6.916 | 5 | 50 |
-| NDH | 1 | >1000 | 5 | 50 |
-| DH | 0 | >1000 | 5 | 50 |
-| DH | 1 | >1000 | 5 | 50 |
-| PS | 0 | >1000 | 5 | 50 |
-| PS | 1 | 54.98 | 5 | 50 |
-| NS | 0 | >1000 | 5 | 50 |
-| NS | 1 | >1000 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 0 | 12.41 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 1 | 8.601 | 5 | 50 |
+typ (reports/qcrit_su_sehlat_1_typ.tsv):
 
-slow (from reports/qcrit_su_sehlat_1_slow.tsv):
+| node | diffusion | direction | held | upset 5/50 | glitch 5/50 | upset 10/200 | glitch 10/200 | 5/50 upset vs paper's 1000 fC |
+|---|---|---|---|---|---|---|---|---|
+| DB | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DB | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DB | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DB | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 1 | 34.02 | 37.29 | 82.81 | 86.5 | below |
+| PDH | p | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| PDH | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| NDH | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| NDH | n | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DH | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DH | pn | up | 1 | >2000 | 30.58 | >2000 | 79.1 | above |
+| DH | pn | down | 0 | >2000 | 26.58 | >2000 | 68.91 | above |
+| DH | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| PS | p | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| PS | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| NS | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| NS | n | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
 
-| node | held | qcrit_fC | tr_ps | tf_ps |
-|---|---|---|---|---|
-| DB | 0 | >1000 | 5 | 50 |
-| DB | 1 | >1000 | 5 | 50 |
-| DD | 0 | >1000 | 5 | 50 |
-| DD | 1 | >1000 | 5 | 50 |
-| GN | 0 | >1000 | 5 | 50 |
-| GN | 1 | >1000 | 5 | 50 |
-| PDH | 0 | >1000 | 5 | 50 |
-| PDH | 1 | 8.486 | 5 | 50 |
-| NDH | 0 | 6.208 | 5 | 50 |
-| NDH | 1 | >1000 | 5 | 50 |
-| DH | 0 | >1000 | 5 | 50 |
-| DH | 1 | >1000 | 5 | 50 |
-| PS | 0 | >1000 | 5 | 50 |
-| PS | 1 | 148.2 | 5 | 50 |
-| NS | 0 | >1000 | 5 | 50 |
-| NS | 1 | >1000 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 0 | 9.078 | 5 | 50 |
-| sg13g2_dlhq_1:qint | 1 | 6.793 | 5 | 50 |
+slow (reports/qcrit_su_sehlat_1_slow.tsv):
 
+| node | diffusion | direction | held | upset 5/50 | glitch 5/50 | upset 10/200 | glitch 10/200 | 5/50 upset vs paper's 1000 fC |
+|---|---|---|---|---|---|---|---|---|
+| DB | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DB | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DB | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DB | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DD | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GN | pn | down | 1 | 24.66 | 31.18 | 54.24 | 58.47 | below |
+| PDH | p | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| PDH | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| NDH | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| NDH | n | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| DH | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| DH | pn | up | 1 | >2000 | 23.44 | >2000 | 57.21 | above |
+| DH | pn | down | 0 | >2000 | 17.08 | >2000 | 39.52 | above |
+| DH | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| PS | p | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| PS | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| NS | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| NS | n | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+
+Node pairs: the smallest distance between the two nets' source/drain diffusion (Activ of their transistors' S/D terminals, from the kit LVS's cross-reference of the layout), and the critical charge when both are struck at once with equal charge, each in an allowed direction (charge per node).
+
+typ (reports/pairs_su_sehlat_1_typ.tsv):
+
+| pair | spacing (um) | directions | held | upset 5/50 | upset 10/200 |
+|---|---|---|---|---|---|
+| PDH-NDH | 0.920 | up/down | 0 | >2000 | >2000 |
+| PDH-NDH | 0.920 | up/down | 1 | >2000 | >2000 |
+| PDH-DH | 1.780 | up/up | 0 | >2000 | >2000 |
+| PDH-DH | 1.780 | up/up | 1 | >2000 | >2000 |
+| PDH-DH | 1.780 | up/down | 0 | 6.571 | 7.671 |
+| PDH-DH | 1.780 | up/down | 1 | >2000 | >2000 |
+| NDH-DH | 1.300 | down/up | 0 | >2000 | >2000 |
+| NDH-DH | 1.300 | down/up | 1 | 6.477 | 7.634 |
+| NDH-DH | 1.300 | down/down | 0 | >2000 | >2000 |
+| NDH-DH | 1.300 | down/down | 1 | >2000 | >2000 |
+
+slow (reports/pairs_su_sehlat_1_slow.tsv):
+
+| pair | spacing (um) | directions | held | upset 5/50 | upset 10/200 |
+|---|---|---|---|---|---|
+| PDH-NDH | 0.920 | up/down | 0 | >2000 | >2000 |
+| PDH-NDH | 0.920 | up/down | 1 | >2000 | >2000 |
+| PDH-DH | 1.780 | up/up | 0 | >2000 | >2000 |
+| PDH-DH | 1.780 | up/up | 1 | >2000 | >2000 |
+| PDH-DH | 1.780 | up/down | 0 | 5.376 | 6.156 |
+| PDH-DH | 1.780 | up/down | 1 | >2000 | >2000 |
+| NDH-DH | 1.300 | down/up | 0 | >2000 | >2000 |
+| NDH-DH | 1.300 | down/up | 1 | 5.656 | 6.477 |
+| NDH-DH | 1.300 | down/down | 0 | >2000 | >2000 |
+| NDH-DH | 1.300 | down/down | 1 | >2000 | >2000 |
+
+Floating nodes in hold: nets that a 10 nA probe toward the other rail moves more than half-way there within 1 us (by simulation; D opposite).
+
+- typ, storing 0: NDH, NS
+- typ, storing 1: PDH, PS
+- slow, storing 0: NDH, NS
+- slow, storing 1: PDH, PS
+
+Tolerated disturbance: the longest time a storage node may be held at the rail a strike can push it to (through 10 ohm) and then released, without an upset.
+
+- typ, PDH held up while storing 0 (from 0.365 V): 17.82 us
+- typ, NDH held down while storing 1 (from 0.894 V): 18.91 us
+- typ, DH held up while storing 1 (from -0.000 V): 28.17 us
+- typ, DH held down while storing 0 (from 1.200 V): 26.08 us
+- slow, PDH held up while storing 0 (from 0.344 V): 8.344 us
+- slow, NDH held down while storing 1 (from 0.870 V): 2.431 us
+- slow, DH held up while storing 1 (from -0.000 V): 9.105 us
+- slow, DH held down while storing 0 (from 1.080 V): 2.271 us
 
 ### Retention (su_sehlat_1, slow; filled by `python -m suhold qcrit`)
 
 su_sehlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us).
 Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
+
+## sg13g2_dlhq_1 (kit reference cell)
+
+### Strike in hold (sg13g2_dlhq_1; filled by `python -m suhold qcrit`)
+
+Extracted netlist (Magic). Each internal net is struck only the way its diffusions allow (p+ only: up; n+ only: down; both: both), with D moved to the opposite value before the strike. Upset: Q on the wrong side of VDD/2, or a storage node more than half-way to its other rail, 10 ns after the pulse start; glitch: Q crossed VDD/2 in that window (a floating node left just past half-way can upset below the glitch charge). Figures in fC for tr/tf = 5/50 ps, 10/200 ps; '>2000': nothing flips up to 2 pC. The paper's 1 pC (1000 fC) is shown beside each, never a pass mark. The window is 50 times the longer pulse's tf; near the critical charge a run may linger about half-way for most of it (the state resolves slowly there), so a figure is the charge that leaves the state wrong at the window's end.
+
+Smallest upset charge, 5/50 ps: typ 10.13 fC (qint down, held 1); slow 8.149 fC (qint down, held 1).
+Smallest glitch charge, 5/50 ps: typ 10.13 fC (qint down, held 1); slow 8.149 fC (qint down, held 1).
+
+typ (reports/qcrit_sg13g2_dlhq_1_typ.tsv):
+
+| node | diffusion | direction | held | upset 5/50 | glitch 5/50 | upset 10/200 | glitch 10/200 | 5/50 upset vs paper's 1000 fC |
+|---|---|---|---|---|---|---|---|---|
+| qint_b | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| qint_b | pn | up | 1 | 40.58 | 34.93 | 92.11 | 89.04 | below |
+| qint_b | pn | down | 0 | 41.58 | 28.1 | 78.15 | 68.25 | below |
+| qint_b | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| qint | pn | up | 0 | 14.21 | 14.21 | 28.44 | 28.44 | below |
+| qint | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| qint | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| qint | pn | down | 1 | 10.13 | 10.13 | 17.45 | 17.45 | below |
+| GATE_BB | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_BB | pn | up | 1 | 33.93 | 33.93 | 82.61 | 82.61 | below |
+| GATE_BB | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_BB | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| net8 | p | up | 0 | 14.66 | 14.66 | 28.86 | 28.86 | below |
+| net8 | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_B | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_B | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_B | pn | down | 0 | 30.96 | 30.88 | 62.26 | 62.26 | below |
+| GATE_B | pn | down | 1 | 26.26 | 26.26 | 55.84 | 55.84 | below |
+| net4 | p | up | 0 | 106.5 | 106.5 | 175.2 | 175.2 | below |
+| net4 | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| net9 | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| net9 | n | down | 1 | 10.15 | 10.15 | 17.5 | 17.5 | below |
+| net7 | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| net7 | n | down | 1 | 87.13 | 87.13 | 208.6 | 208.6 | below |
+
+slow (reports/qcrit_sg13g2_dlhq_1_slow.tsv):
+
+| node | diffusion | direction | held | upset 5/50 | glitch 5/50 | upset 10/200 | glitch 10/200 | 5/50 upset vs paper's 1000 fC |
+|---|---|---|---|---|---|---|---|---|
+| qint_b | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| qint_b | pn | up | 1 | 29.42 | 23.73 | 60.04 | 55.98 | below |
+| qint_b | pn | down | 0 | 34.18 | 20.72 | 56.66 | 46.47 | below |
+| qint_b | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| qint | pn | up | 0 | 10.58 | 10.58 | 18.59 | 18.59 | below |
+| qint | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| qint | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| qint | pn | down | 1 | 8.149 | 8.149 | 12.44 | 12.44 | below |
+| GATE_BB | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_BB | pn | up | 1 | 23.44 | 23.44 | 51.19 | 51.19 | below |
+| GATE_BB | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_BB | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| net8 | p | up | 0 | 11.02 | 11.02 | 18.99 | 18.99 | below |
+| net8 | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| Db | pn | down | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_B | pn | up | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_B | pn | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| GATE_B | pn | down | 0 | 23.78 | 23.78 | 42.9 | 42.9 | below |
+| GATE_B | pn | down | 1 | 19.98 | 19.98 | 38.2 | 38.2 | below |
+| net4 | p | up | 0 | 155.3 | 155.3 | 145.5 | 145.5 | below |
+| net4 | p | up | 1 | >2000 | >2000 | >2000 | >2000 | above |
+| net9 | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| net9 | n | down | 1 | 8.169 | 8.169 | 12.53 | 12.53 | below |
+| net7 | n | down | 0 | >2000 | >2000 | >2000 | >2000 | above |
+| net7 | n | down | 1 | 106 | 106 | 152.3 | 152.3 | below |
+
+Node pairs: the smallest distance between the two nets' source/drain diffusion (Activ of their transistors' S/D terminals, from the kit LVS's cross-reference of the layout), and the critical charge when both are struck at once with equal charge, each in an allowed direction (charge per node).
+
+typ (reports/pairs_sg13g2_dlhq_1_typ.tsv):
+
+| pair | spacing (um) | directions | held | upset 5/50 | upset 10/200 |
+|---|---|---|---|---|---|
+| qint-qint_b | 0.795 | up/up | 0 | 18.81 | 38.2 |
+| qint-qint_b | 0.795 | up/up | 1 | >2000 | >2000 |
+| qint-qint_b | 0.795 | up/down | 0 | 9.308 | 18.9 |
+| qint-qint_b | 0.795 | up/down | 1 | >2000 | >2000 |
+| qint-qint_b | 0.795 | down/up | 0 | >2000 | >2000 |
+| qint-qint_b | 0.795 | down/up | 1 | 7.935 | 14.18 |
+| qint-qint_b | 0.795 | down/down | 0 | >2000 | >2000 |
+| qint-qint_b | 0.795 | down/down | 1 | 12.11 | 21.13 |
+
+slow (reports/pairs_sg13g2_dlhq_1_slow.tsv):
+
+| pair | spacing (um) | directions | held | upset 5/50 | upset 10/200 |
+|---|---|---|---|---|---|
+| qint-qint_b | 0.795 | up/up | 0 | 14.11 | 25.45 |
+| qint-qint_b | 0.795 | up/up | 1 | >2000 | >2000 |
+| qint-qint_b | 0.795 | up/down | 0 | 6.864 | 12.06 |
+| qint-qint_b | 0.795 | up/down | 1 | >2000 | >2000 |
+| qint-qint_b | 0.795 | down/up | 0 | >2000 | >2000 |
+| qint-qint_b | 0.795 | down/up | 1 | 6.156 | 9.699 |
+| qint-qint_b | 0.795 | down/down | 0 | >2000 | >2000 |
+| qint-qint_b | 0.795 | down/down | 1 | 9.769 | 15.35 |
+
+Floating nodes in hold: nets that a 10 nA probe toward the other rail moves more than half-way there within 1 us (by simulation; D opposite).
+
+- typ, storing 0: net7
+- typ, storing 1: net4
+- slow, storing 0: net7
+- slow, storing 1: net4
+
+Tolerated disturbance: the longest time a storage node may be held at the rail a strike can push it to (through 10 ohm) and then released, without an upset.
+
+- typ, qint held up while storing 0 (from 0.000 V): 6.212 ps
+- typ, qint held down while storing 1 (from 1.200 V): 3.032 ps
+- typ, qint_b held up while storing 1 (from 0.000 V): 39.72 ps
+- typ, qint_b held down while storing 0 (from 1.200 V): 92.82 ps
+- slow, qint held up while storing 0 (from 0.000 V): 8.964 ps
+- slow, qint held down while storing 1 (from 1.080 V): 4.494 ps
+- slow, qint_b held up while storing 1 (from 0.000 V): 65.72 ps
+- slow, qint_b held down while storing 0 (from 1.080 V): 143.2 ps
 
 ## Block (filled by `python -m suhold block`)
 
