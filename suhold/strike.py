@@ -314,9 +314,9 @@ def probe_shift(dut_: spice.Dut, c: spice.Corner, held: int, node: str, level: f
     fraction of the way from its level to that rail."""
     q = _q(dut_)
     up = level < c.vdd / 2
-    ends = (f"nprobe xdut.{node}" if up else f"xdut.{node} nprobe")
+    ends = f"0 xdut.{node}" if up else f"xdut.{node} 0"     # the current flows from the first
     step = f"PWL(0 0 {T_STRIKE:g} 0 {T_STRIKE + 1e-12:g} {PROBE_CURRENT:g})"
-    extra = [f"Vprobe 0 nprobe 0" if up else "Vprobe nprobe 0 0", f"Iprobe {ends} {step}"]
+    extra = [f"Iprobe {ends} {step}"]
     run_dir = spice.runs_dir("strike", dut_.cell.name, c.name, "float", node, f"held{held}")
     w = spice.transient(c, dut_, _bench(dut_, c, held, extra=extra), T_STRIKE + PROBE_TIME, 1e-9,
                         [q, _v(node)], run_dir)

@@ -131,7 +131,6 @@ def strike(dut_, corner, held, hits, q, tr, tf, run_dir, keep_data=False):
 def probe_moved(dut_, corner, held, node, current, duration, run_dir):
     """The fraction of the way to the other rail that a constant current pushing the node
     there moves it in `duration` (the level before decides the way)."""
-    meta = dut_.cell.meta
     t_end = T_HIT + duration
     # a first run finds the level; the probe then pushes toward the other rail
     found = run_deck(_deck(dut_, corner, held, "", T_HIT, 1e-11,

@@ -9,11 +9,9 @@ our cells and the kit reference, at both corners:
 So a figure edited by 10 % (or a factor of 2, or a swapped direction or held value) fails.
 The datasheet's strike tables must be the reports'."""
 import csv
-import math
 import os
 import re
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 import klayout.db as db
 import pytest
