@@ -2,7 +2,6 @@
 files, the kit reference figures of the same bench (build/char, written by char) and the kit's
 own Liberty; plus the figures other drivers leave in reports/ (critical charge, retention,
 block), or 'not yet run'."""
-import csv
 import json
 
 from . import liberty, spice
@@ -112,10 +111,10 @@ def _cell_section(cell):
 def _targets(cell, typ):
     """The cell's targets (cell.toml) against its typ figures and its critical-charge tables;
     unmet ones are also in unmet.md."""
-    from .targets import STRIKE_CORNERS, evaluate, strike_rows, strike_targets, target_figures
+    from .targets import evaluate, strike_tables, strike_targets, target_figures
     if not cell.meta.get("targets"):
         return [f"Targets: none set for {cell.name}."]
-    found = strike_targets(cell, {c: strike_rows(cell.name, c) for c in STRIKE_CORNERS})
+    found = strike_targets(cell, strike_tables(cell))
     if typ is not None:
         found = evaluate(cell, target_figures(typ)) + found
     out = ["| target | limit | measured | |", "|---|---|---|---|"]
@@ -125,11 +124,6 @@ def _targets(cell, typ):
     if typ is None:
         out.append(f"| Liberty figures (CK-Q, area) | | {NOT_RUN} | |")
     return out
-
-
-def _tsv_rows(kind, name, corner):
-    p = REPORTS / f"{kind}_{name}_{corner}.tsv"
-    return list(csv.DictReader(p.open(), delimiter="\t")) if p.exists() else None
 
 
 def _shapes(row_key, rows):
@@ -142,11 +136,10 @@ def _shapes(row_key, rows):
 
 def _smallest(name, key):
     """'34.02 fC (GN down, held 1)' per corner: the smallest figure of a qcrit column at 5/50 ps."""
-    from .strike import fc_value
+    from .strike import read_report, smallest
     out = []
     for corner in ("typ", "slow"):
-        rows = [r for r in _tsv_rows("qcrit", name, corner) or [] if (r["tr_ps"], r["tf_ps"]) == ("5", "50")]
-        r = min(rows, key=lambda r: fc_value(r[key]), default=None)
+        r = smallest(read_report("qcrit", name, corner), key)
         out.append(f"{corner} {NOT_RUN}" if r is None else
                    f"{corner} {r[key]} fC ({r['node']} {r['direction']}, held {r['held']})")
     return "; ".join(out)
@@ -155,7 +148,7 @@ def _smallest(name, key):
 def _strike(name, reference=None):
     """Critical charge per node and direction, pairs, floating nodes and tolerated disturbance
     of one cell (ours or the kit reference), from the reports `qcrit` writes."""
-    from .strike import PAPER_QCRIT, PROBE_CURRENT, PROBE_TIME, SHAPES, WINDOW, fc_value
+    from .strike import PAPER_QCRIT, PROBE_CURRENT, PROBE_TIME, SHAPES, WINDOW, fc_value, read_report
     shapes = [(f"{tr * 1e12:g}", f"{tf * 1e12:g}") for tr, tf in SHAPES]
     paper = PAPER_QCRIT * 1e15
     out = [f"### Strike in hold ({name}; filled by `python -m suhold qcrit`)", "",
@@ -175,7 +168,7 @@ def _strike(name, reference=None):
         out.append(f"The kit's {reference} on this bench, upset: {_smallest(reference, 'upset_fC')}.")
     out.append("")
     for corner in ("typ", "slow"):
-        rows = _tsv_rows("qcrit", name, corner)
+        rows = read_report("qcrit", name, corner)
         if rows is None:
             out += [f"- {corner}: {NOT_RUN}", ""]
             continue
@@ -198,7 +191,7 @@ def _strike(name, reference=None):
             "critical charge when both are struck at once with equal charge, each in an allowed direction "
             "(charge per node).", ""]
     for corner in ("typ", "slow"):
-        rows = _tsv_rows("pairs", name, corner)
+        rows = read_report("pairs", name, corner)
         if rows is None:
             out += [f"- {corner}: {NOT_RUN}", ""]
             continue
@@ -214,7 +207,7 @@ def _strike(name, reference=None):
     out += [f"Floating nodes in hold: nets that a {PROBE_CURRENT * 1e9:g} nA probe toward the other rail "
             f"moves more than half-way there within {PROBE_TIME * 1e6:g} us (by simulation; D opposite).", ""]
     for corner in ("typ", "slow"):
-        rows = _tsv_rows("floating", name, corner)
+        rows = read_report("floating", name, corner)
         if rows is None:
             out.append(f"- {corner}: {NOT_RUN}")
             continue
@@ -224,7 +217,7 @@ def _strike(name, reference=None):
     out += ["", "Tolerated disturbance: the longest time a storage node may be held at the rail a strike "
             "can push it to (through 10 ohm) and then released, without an upset.", ""]
     for corner in ("typ", "slow"):
-        rows = _tsv_rows("disturb", name, corner)
+        rows = read_report("disturb", name, corner)
         if rows is None:
             out.append(f"- {corner}: {NOT_RUN}")
             continue

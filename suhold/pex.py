@@ -38,8 +38,13 @@ def extract(cell: Cell, gds: Path, run_dir: Path = None) -> Path:
 
 def read_spice_subckt(path: Path) -> tuple:
     """Returns (Subckt of X devices, list of (net_a, net_b, farad)) from an extracted file."""
+    return parse_spice_subckt(Path(path).read_text(), path)
+
+
+def parse_spice_subckt(text: str, where="netlist") -> tuple:
+    """(Subckt of X devices, list of (net_a, net_b, farad)) from the text of one .subckt."""
     sub, caps = None, []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         w = line.split()
         if not w:
             continue
@@ -51,7 +56,7 @@ def read_spice_subckt(path: Path) -> tuple:
         elif w[0][0] in "Cc" and sub is not None:
             caps.append((w[1], w[2], _farad(w[3])))
     if sub is None:
-        raise SuholdError(f"{path}: no .subckt")
+        raise SuholdError(f"{where}: no .subckt")
     return sub, caps
 
 

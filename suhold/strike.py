@@ -49,6 +49,7 @@ Retention: the latch holds each value, unstruck, with D opposite, for RETENTION_
 retention time is from the enable's hold edge until Q crosses VDD/2; the worse held value is
 the figure. A node that settles on its own side (leakage balance) retains past RETENTION_TSTOP.
 """
+import csv
 import math
 import os
 import re
@@ -81,6 +82,7 @@ RETENTION_TSTOP = 1e-3
 RETENTION_TMAX = 50e-9    # the crossing moves by 0.5 % against a 10 ns tmax
 KINDS = {"sg13_lv_pmos": "p", "sg13_lv_nmos": "n"}
 DIRECTION_KIND = {"up": "p", "down": "n"}   # p+ only pushes up, n+ only down
+DIFFUSION = {"p": "p+", "n": "n+"}
 
 _SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
@@ -105,15 +107,14 @@ class Pulse:
 def diffusions(dut_: spice.Dut) -> dict:
     """net -> {'p': [devices], 'n': [devices]}: the transistors whose source or drain the net
     is, by kind, read from the device cards of the DUT's netlist."""
+    from .pex import parse_spice_subckt
+    sub, _ = parse_spice_subckt(dut_.text, dut_.cell.name)
     found = {}
-    for line in dut_.text.splitlines():
-        w = line.split()
-        if len(w) < 6 or w[0][0] not in "Xx":
-            continue
-        if w[5] not in KINDS:
-            raise SuholdError(f"{dut_.cell.name}: unknown device model '{w[5]}' in its netlist")
-        for net in {w[1], w[3]}:
-            found.setdefault(net, {}).setdefault(KINDS[w[5]], []).append(w[0])
+    for dev in sub.devices:
+        if dev.model not in KINDS:
+            raise SuholdError(f"{dut_.cell.name}: unknown device model '{dev.model}' in its netlist")
+        for net in {dev.d, dev.s}:
+            found.setdefault(net, {}).setdefault(KINDS[dev.model], []).append(dev.name)
     return found
 
 
@@ -125,7 +126,7 @@ def diffusion_kind(found: dict, node: str) -> str:
 def describe(found: dict, node: str) -> str:
     """What the node touches, for the user: 'p+ only (X0, X3)'."""
     kinds = found.get(node, {})
-    parts = [f"{'p+' if k == 'p' else 'n+'} ({', '.join(kinds[k])})" for k in "pn" if k in kinds]
+    parts = [f"{DIFFUSION[k]} ({', '.join(kinds[k])})" for k in "pn" if k in kinds]
     if len(parts) == 1:
         return parts[0].replace(" (", " only (", 1)
     return " and ".join(parts) or "no source/drain diffusion"
@@ -144,10 +145,11 @@ def directions(dut_: spice.Dut, node: str, found: dict = None) -> list:
 def check_direction(dut_: spice.Dut, node: str, direction: str, found: dict = None):
     found = found or diffusions(dut_)
     if direction not in directions(dut_, node, found):
+        other = "down" if direction == "up" else "up"
+        kind = DIRECTION_KIND[other]
         raise SuholdError(f"node {node} of {dut_.cell.name} cannot be struck {direction}: it touches "
-                          f"{'p+' if direction == 'down' else 'n+'} diffusion only "
-                          f"({', '.join(found[node][DIRECTION_KIND['up' if direction == 'down' else 'down']])}), "
-                          f"which a strike moves only {'up' if direction == 'down' else 'down'}")
+                          f"{DIFFUSION[kind]} diffusion only ({', '.join(found[node][kind])}), "
+                          f"which a strike moves only {other}")
 
 
 # ---- the bench ---------------------------------------------------------------------------
@@ -415,10 +417,6 @@ def _check_node(cell: Cell, node: str):
         raise SuholdError(f"unknown node '{node}' of {cell.name} (nodes: {', '.join(nodes)})")
 
 
-def strike_dut(cell: Cell) -> spice.Dut:
-    return spice.dut(cell, "pex")
-
-
 def strike_command(args) -> int:
     """python -m suhold strike CELL --node N [--direction up|down --q 20f --tr 5p --tf 50p
     --corner C --data 0|1]"""
@@ -426,7 +424,7 @@ def strike_command(args) -> int:
     c = spice.corner(args.corner)
     _check_node(cell, args.node)
     pulse = Pulse(parse_quantity(args.q, "charge"), *_pulse_args(args))
-    dut_ = strike_dut(cell)
+    dut_ = spice.dut(cell, "pex")
     found = diffusions(dut_)
     if args.direction:
         check_direction(dut_, args.node, args.direction, found)
@@ -448,9 +446,9 @@ def strike_command(args) -> int:
     return 0
 
 
-def node_directions(dut_: spice.Dut, nets: list) -> list:
+def node_directions(dut_: spice.Dut, nets: list, found: dict = None) -> list:
     """(node, direction) for each net and each way its diffusions let a strike move it."""
-    found = diffusions(dut_)
+    found = found or diffusions(dut_)
     return [(n, d) for n in nets for d in directions(dut_, n, found)]
 
 
@@ -480,16 +478,39 @@ def report_path(kind: str, cell: str, corner: str) -> Path:
     return ROOT / "reports" / f"{kind}_{cell}_{corner}.tsv"
 
 
-QCRIT_HEAD = ["node", "diffusion", "direction", "held", "tr_ps", "tf_ps", "upset_fC", "glitch_fC"]
-PAIRS_HEAD = ["node_a", "direction_a", "node_b", "direction_b", "spacing_um", "held", "tr_ps", "tf_ps",
-              "upset_fC"]
-FLOAT_HEAD = ["node", "held", "level_V", "moved", "floating"]
-DISTURB_HEAD = ["node", "direction", "held", "level_V", "tolerated"]
+HEADS = {
+    "qcrit": ["node", "diffusion", "direction", "held", "tr_ps", "tf_ps", "upset_fC", "glitch_fC"],
+    "pairs": ["node_a", "direction_a", "node_b", "direction_b", "spacing_um", "held", "tr_ps", "tf_ps",
+              "upset_fC"],
+    "floating": ["node", "held", "level_V", "moved", "floating"],
+    "disturb": ["node", "direction", "held", "level_V", "tolerated"],
+}
 
 
-def _tsv(path: Path, head: list, rows: list):
-    replace_file(path, "\n".join("\t".join(map(str, r)) for r in [head] + rows) + "\n")
+def write_report(kind: str, cell: str, corner: str, rows: list):
+    path = report_path(kind, cell, corner)
+    replace_file(path, "\n".join("\t".join(map(str, r)) for r in [HEADS[kind]] + rows) + "\n")
     print(f"wrote {path.relative_to(ROOT)}")
+
+
+def read_report(kind: str, cell: str, corner: str):
+    """The rows of reports/<kind>_<cell>_<corner>.tsv as dicts; None if not yet run."""
+    path = report_path(kind, cell, corner)
+    if not path.exists():
+        return None
+    rows = csv.DictReader(path.open(), delimiter="\t")
+    if rows.fieldnames != HEADS[kind]:
+        raise SuholdError(f"{path.relative_to(ROOT)}: columns {rows.fieldnames}, not {HEADS[kind]}: "
+                          f"rerun python -m suhold qcrit {cell} --corner {corner}")
+    return list(rows)
+
+
+def smallest(rows: list, key: str):
+    """The row of a qcrit table with the smallest figure in column key at the first pulse
+    shape (5/50 ps); None without rows."""
+    tr, tf = (f"{t * 1e12:g}" for t in SHAPES[0])
+    return min((r for r in rows or [] if (r["tr_ps"], r["tf_ps"]) == (tr, tf)),
+               key=lambda r: fc_value(r[key]), default=None)
 
 
 def qcrit_command(args) -> int:
@@ -497,10 +518,10 @@ def qcrit_command(args) -> int:
     disturb_<cell>_<corner>.tsv, and for our cells reports/retention_<cell>_<corner>.txt."""
     cell = get_cell_or_reference(args.cell)
     c = spice.corner(args.corner)
-    dut_ = strike_dut(cell)
+    dut_ = spice.dut(cell, "pex")
     found = diffusions(dut_)
     nets = cell.subckt.internal_nets
-    singles = [(n, d, h, tr, tf) for n, d in node_directions(dut_, nets) for h in (0, 1) for tr, tf in SHAPES]
+    singles = [(n, d, h, tr, tf) for n, d in node_directions(dut_, nets, found) for h in (0, 1) for tr, tf in SHAPES]
     pairs = storage_pairs(cell)
     spacing = pair_spacings(cell, pairs)
     doubles = [(a, da, b, db, h, tr, tf) for a, b in pairs
@@ -528,10 +549,10 @@ def qcrit_command(args) -> int:
           f"both pulse shapes; the paper's 1 pC is {PAPER_QCRIT * 1e15:g} fC")
     for r in rows:
         print(f"  {r[0]:<8} {r[1]:<2} {r[2]:<4} held {r[3]} {r[4]}/{r[5]} ps: upset {r[6]} fC, glitch {r[7]} fC")
-    _tsv(report_path("qcrit", cell.name, c.name), QCRIT_HEAD, rows)
-    _tsv(report_path("pairs", cell.name, c.name), PAIRS_HEAD, pair_rows)
-    _tsv(report_path("floating", cell.name, c.name), FLOAT_HEAD, float_rows)
-    _tsv(report_path("disturb", cell.name, c.name), DISTURB_HEAD, disturb_rows)
+    write_report("qcrit", cell.name, c.name, rows)
+    write_report("pairs", cell.name, c.name, pair_rows)
+    write_report("floating", cell.name, c.name, float_rows)
+    write_report("disturb", cell.name, c.name, disturb_rows)
     if kept:
         _write_retention(cell, c, dut_, kept)
     from .datasheet import DATASHEET, write_datasheet

@@ -1,13 +1,12 @@
 """The targets a cell's issue sets (the [targets] table of its cell.toml), measured on the
 committed views and reports. The ones not met are the rows of reports/unmet.md, the one list
 of unmet figures that CI prints; `char` and `qcrit` rewrite it."""
-import csv
 import math
 from dataclasses import dataclass
 
 from . import liberty
 from .cells import Cell, all_cells
-from .kit import ROOT, SuholdError, replace_file
+from .kit import ROOT, replace_file
 
 UNMET = ROOT / "reports" / "unmet.md"
 HEADER = ("# Unmet figures\n\n"
@@ -81,33 +80,19 @@ def library_targets() -> list:
 
 
 STRIKE_CORNERS = ("typ", "slow")
-STRIKE_SHAPE = ("5", "50")   # tr, tf (ps) of the hold-upset target
-
-
-def strike_rows(cell: str, corner: str):
-    """The rows of reports/qcrit_<cell>_<corner>.tsv as dicts; None if not yet run."""
-    from .strike import QCRIT_HEAD
-    path = ROOT / "reports" / f"qcrit_{cell}_{corner}.tsv"
-    if not path.exists():
-        return None
-    rows = csv.DictReader(path.open(), delimiter="\t")
-    if rows.fieldnames != QCRIT_HEAD:
-        raise SuholdError(f"{path.relative_to(ROOT)}: columns {rows.fieldnames}, not {QCRIT_HEAD}: "
-                          f"rerun python -m suhold qcrit {cell} --corner {corner}")
-    return list(rows)
 
 
 def strike_targets(cell: Cell, tables: dict) -> list:
     """qcrit_hold_fC: no upset in hold at any internal node, any held value and allowed
-    direction, below that charge, with 5/50 ps pulses, at each corner; tables: corner -> rows."""
-    from .strike import fc_value
+    direction, below that charge, with 5/50 ps pulses, at each corner; tables: corner -> rows
+    of reports/qcrit_<cell>_<corner>.tsv (None: not yet run)."""
+    from .strike import fc_value, smallest
     t = cell.meta.get("targets", {})
     if "qcrit_hold_fC" not in t:
         return []
     out = []
     for corner in STRIKE_CORNERS:
-        rows = [r for r in tables.get(corner) or [] if (r["tr_ps"], r["tf_ps"]) == STRIKE_SHAPE]
-        worst = min(rows, key=lambda r: fc_value(r["upset_fC"]), default=None)
+        worst = smallest(tables.get(corner), "upset_fC")
         measured = fc_value(worst["upset_fC"]) if worst else math.nan
         where = f"{worst['node']} struck {worst['direction']}, held {worst['held']}" if worst else ""
         out.append(Target(cell.name, f"smallest upset charge in hold, any internal node, 5/50 ps, {corner}",
@@ -116,9 +101,13 @@ def strike_targets(cell: Cell, tables: dict) -> list:
     return out
 
 
+def strike_tables(cell: Cell) -> dict:
+    from .strike import read_report
+    return {c: read_report("qcrit", cell.name, c) for c in STRIKE_CORNERS}
+
+
 def all_targets() -> list:
-    return library_targets() + [tg for cell in all_cells() for tg in strike_targets(
-        cell, {c: strike_rows(cell.name, c) for c in STRIKE_CORNERS})]
+    return library_targets() + [tg for cell in all_cells() for tg in strike_targets(cell, strike_tables(cell))]
 
 
 def unmet_text(targets) -> str:
