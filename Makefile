@@ -17,6 +17,7 @@ check: cells
 char:
 	$(PYTHON) -m suhold char --corner typ
 	$(PYTHON) -m suhold char --corner slow
+	$(PYTHON) -m suhold char --corner fast
 
 block: cells
 	$(PYTHON) -m suhold block

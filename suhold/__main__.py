@@ -26,11 +26,11 @@ def main(argv=None):
                    help="way the strike pushes the node (default: every way its diffusions allow)")
 
     p = sub.add_parser("qcrit", help="critical charge of every internal node in hold, both pulse shapes; "
-                                     "node pairs, floating nodes, tolerated disturbance, retention")
+                                     "node pairs, floating nodes, tolerated disturbance")
     p.add_argument("cell", help="one of our cells, or a kit reference cell")
     p.add_argument("--corner", default="typ")
 
-    p = sub.add_parser("char", help="characterise: Liberty, Verilog specify, datasheet")
+    p = sub.add_parser("char", help="characterise: Liberty, retention, Verilog specify, datasheet, cost")
     p.add_argument("--corner", default="typ")
     p.add_argument("--cells", nargs="*", default=None)
 

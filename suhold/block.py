@@ -12,7 +12,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import drc, lvs
+from . import drc, liberty, lvs, spice
 from .cells import all_cells
 from .kit import BUILD, ROOT, SuholdError, fresh_dir, replace_file, stdcell, tool_env
 from .datasheet import write_datasheet
@@ -22,9 +22,7 @@ DESIGN = "suhold_block"
 BLOCK_DIR = ROOT / "block"
 RUN_DIR = BUILD / "block" / "run"
 REPORT = ROOT / "reports" / "block.md"
-LIB_DIR = ROOT / "views" / "lib"
 CORNERS = ("typ", "slow")
-KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 GL_CYCLES = 2000
 GL_SEED = 20261216
 GL_WARMUP = 4        # cycles of the test bench before comparing (reset)
@@ -47,11 +45,11 @@ class Step:
 # Inputs
 
 def project_libs(corner: str) -> Path:
-    return LIB_DIR / f"suhold_{corner}.lib"
+    return liberty.lib_path(corner)
 
 
 def kit_lib(corner: str) -> Path:
-    return stdcell("lib", KIT_LIBS[corner])
+    return liberty.kit_lib_path(spice.corner(corner))
 
 
 def project_cdls():
@@ -61,8 +59,8 @@ def project_cdls():
 def cell_models():
     """The Verilog the routed netlist is simulated with: views/verilog/suhold.v (with the
     characterised delays) if it exists, else each cell's functional model."""
-    lib_v = ROOT / "views" / "verilog" / "suhold.v"
-    return [lib_v] if lib_v.exists() else [c.model_path for c in all_cells()]
+    from .verilog import VERILOG
+    return [VERILOG] if VERILOG.exists() else [c.model_path for c in all_cells()]
 
 
 def check_inputs():
@@ -122,7 +120,7 @@ def run_flow(run_dir: Path) -> (Flow, Step):
     fresh_dir(run_dir)
     flow = Flow(run_dir)
     flow.checks.mkdir()
-    extra = {"FLOW_HOME": str(flow_home), "SUHOLD_ROOT": str(ROOT), "SUHOLD_LIB_DIR": str(LIB_DIR),
+    extra = {"FLOW_HOME": str(flow_home), "SUHOLD_ROOT": str(ROOT), "SUHOLD_LIB_DIR": str(liberty.LIB_DIR),
              "SUHOLD_GDS": str(BUILD / "suhold.gds"), "NUM_CORES": str(num_cores()),
              "WORK_HOME": str(run_dir), "OMP_NUM_THREADS": None}
     cmd = ["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={BLOCK_DIR / 'config.mk'}",

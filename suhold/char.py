@@ -1,126 +1,377 @@
-"""Characterisation of the latch cells on their Magic-extracted netlists with ngspice:
-Liberty (views/lib/suhold_<corner>.lib), the Verilog view with specify delays read back from
-the Liberty (views/verilog/suhold.v) and the datasheet (reports/datasheet.md).
+"""Characterisation of the latch cells on their Magic-extracted netlists with ngspice: the
+figures of the Liberty files (views/lib/suhold_<corner>.lib), from which the Verilog view and
+the datasheet are written, and the cost of getting them (reports/char_cost.md). The bench
+settings (axes, thresholds, sequence, numerics, search limits) are in bench.py.
 
-Bench conventions (as the kit's Liberty states them): input slews are 20-80 % of a linear
-ramp, delays 50 % to 50 %, output transitions 20-80 %. Every search has a fixed step count,
-so that a run is deterministic; ngspice runs go two at a time, one run folder each."""
+How it stays cheap: every table or search is one ngspice session (spice.Session), whose input
+sources take their edge times, ramps and levels from control sources that `alter` re-sets
+between analyses; transients leave the step to ngspice's error control (bench.TIMING_OPTIONS,
+bench.SEARCH_OPTIONS); one transient per (slew, load) gives the four arcs' delays, transitions
+and energies, one per slew every input edge's energy and charge; a constraint or pulse-width
+search starts from a bracket predicted by the table's points already found. Every choice is
+fixed (no limit in seconds) and the extracted netlist comes in one order, so a run is
+deterministic; sessions run in parallel, one run folder each."""
 import json
-import re
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
-from pathlib import Path
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import liberty, spice
+from . import bench, liberty, spice, strike
 from .cells import Cell, KitCell, all_cells, get_cell
-from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
+from .datasheet import REF_DIR
+from .kit import BUILD, ROOT, SuholdError, lef_area, replace_file
 from .layout import boundary_box, read_cell
 
-SLEWS = (0.0186, 0.0966, 0.3294, 1.263)   # ns, 20-80 %: points of the kit's own index
-LOADS = (0.001, 0.01, 0.0648, 0.18)       # pF
-CON_SLEWS = (0.0186, 0.0966, 0.3294)      # ns, for setup and hold
-POINT_SLEW, POINT_LOAD = 0.0966, 0.01     # datasheet, pin capacitance and Verilog point
-CON_LOAD = 0.01                           # pF on Q while setup and hold are searched
-WINDOW = (-1.5, 1.5)                      # ns, D edge relative to GATE falling, searched
-STEPS = 14                                # bisection steps: 3 ns / 2**14 = 0.18 ps
-TMAX_TIMING = 2e-12                       # 0.02 ps off a 0.5 ps step on the GATE-Q delay
-TMAX_TRIAL = 5e-12                        # pass/fail runs only read final levels
-WORKERS = 2
-LIB_DIR = ROOT / "views" / "lib"
-VERILOG = ROOT / "views" / "verilog" / "suhold.v"
-REF_DIR = ROOT / "reports" / "reference"  # kit reference figures, committed, read by the datasheet
-LEAK_STATES = ((0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1))  # D, GATE, Q
+WORKERS = os.cpu_count() or 2
+COST = ROOT / "reports" / "char_cost.md"
 
 
-@dataclass
-class Bench:
-    dut: spice.Dut
-    corner: spice.Corner
-    data: str
-    enable: str
-    output: str
-    storage: str       # storage node: must end near a rail in setup and hold trials
-    hold_nodes: tuple  # nodes left floating in hold: clamped for leakage (none: a .nodeset)
-    tag: str           # first part of the run folders
-
-    def run_dir(self, name):
-        return spice.runs_dir(self.tag, self.corner.name, f"{self.dut.cell.name}_{name}")
-
-    def body(self, d_src, g_src, load_pf, extra=""):
-        """The bench around the DUT; d_src and g_src from source() (names vd and vg)."""
-        return (f"vvdd VDD 0 dc {self.corner.vdd}\nvvss VSS 0 dc 0\n{d_src}\n{g_src}\n"
-                f"cl {self.output} 0 {load_pf:.6g}p\n{extra}{self.dut.instance()}\n")
+@dataclass(frozen=True)
+class Numerics:
+    """How finely a bench is solved: the transients' options (timing runs, searches) and step
+    ceiling (s), and the searches' stopping width. FINE solves the same benches for the
+    reference that the tests keep (tests/fine_reference.py)."""
+    timing_options: str = bench.TIMING_OPTIONS
+    search_options: str = bench.SEARCH_OPTIONS
+    tmax: float = bench.TMAX
+    tol_abs: float = bench.SEARCH_TOL_ABS
+    tol_rel: float = bench.SEARCH_TOL_REL
 
 
-def source(name, node, v0, edges=(), ramp_ns=0.0, vdd=1.0):
-    """Input `node` from level v0 (0/1) through linear ramps [(mid time ns, new level), ...],
-    measured by the 0 V source v<name>. A B source of time has no breakpoints: PWL
-    breakpoints stop ngspice 45 with 'timestep too small' at some tmax values."""
-    if not edges:
-        return f"v{name} {node} 0 dc {v0 * vdd:.6g}"
-    expr, level = f"{v0 * vdd:.6g}", v0
-    for t, new in edges:
-        expr += (f" + {(new - level) * vdd:.6g}*min(max((time-{t - ramp_ns / 2:.6g}e-9)"
-                 f"/{ramp_ns:.6g}e-9,0),1)")
-        level = new
-    return f"b{name} {node}_src 0 V={expr}\nv{name} {node} {node}_src dc 0"
+CHAR = Numerics()
+FINE = Numerics(timing_options="reltol=1e-6 trtol=1", search_options="reltol=1e-6 trtol=1", tmax=0.5e-12,
+                tol_abs=0.00002, tol_rel=0.0002)
 
 
-def _crossing(t, v, level, t0, t1, rising):
+# ---- stimulus -----------------------------------------------------------------------------
+
+class Stimulus:
+    """Input B sources of time: sums of clipped linear ramps, with no breakpoints (at a PWL
+    corner, some step sizes stop ngspice 45 with 'timestep too small'). Their edge times
+    (ns), ramps (ns, 0-100 %) and levels (0..1) are numbers or expressions of a few named
+    controls, written '{name}': DC sources that a session re-sets by `alter` between analyses.
+    Ramps add up, so a pulse narrower than its ramps stays a (lower) pulse. A pin's current is
+    that of the 0 V source vin_<pin>."""
+
+    def __init__(self, pins: dict, controls=()):
+        self.pins = pins            # {pin: (first level, [(time, ramp, new level), ...])}
+        self.controls = tuple(controls)
+
+    def lines(self, vdd) -> str:
+        sub = {c: f"v(c_{c})" for c in self.controls}
+
+        def f(x):
+            return f"({x.format(**sub)})" if isinstance(x, str) else f"{x:.9g}"
+        out = []
+        for pin, (level, edges) in self.pins.items():
+            expr, old = f(level), level
+            for t, r, new in edges:
+                expr += f" + ({f(new)} - {f(old)}) * min(max((time * 1e9 - {f(t)} + {f(r)} / 2) / {f(r)}, 0), 1)"
+                old = new
+            out += [f"b_{pin.lower()} {pin}_src 0 V = {vdd} * ({expr})", f"vin_{pin.lower()} {pin} {pin}_src dc 0"]
+        return "\n".join(out + [f"vc_{c} c_{c} 0 dc 1" for c in self.controls])
+
+    def values(self, **controls) -> dict:
+        return {f"vc_{c}": controls[c] for c in self.controls}
+
+
+def ramp(slew):
+    """0-100 % ramp (ns) of a 20-80 % slew."""
+    return slew / bench.SLEW_FRACTION
+
+
+def crossing(t, v, level, t0, t1, rising):
+    """First time in [t0, t1] that v crosses level in the given sense: the cubic through the
+    two points either side where v is monotonic there (the points are accurate but sparse,
+    and a line between them misplaces a crossing on a curved edge), else the line."""
     sel = np.nonzero((t[:-1] >= t0) & (t[1:] <= t1) &
                      ((v[:-1] < level) & (v[1:] >= level) if rising else (v[:-1] > level) & (v[1:] <= level)))[0]
     if not len(sel):
         return None
     i = sel[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    linear = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    if i == 0 or i + 2 >= len(t):
+        return linear
+    tt, vv = t[i - 1:i + 3], v[i - 1:i + 3]
+    if not np.all(np.diff(vv) > 0 if rising else np.diff(vv) < 0):
+        return linear
+    cubic = np.polyval(np.polyfit(vv - level, tt, 3), 0.0)
+    return cubic if t[i] <= cubic <= t[i + 1] else linear
 
 
-# ---- timing and pin capacitance -----------------------------------------------------------
+# ---- the bench ----------------------------------------------------------------------------
 
-# One run covers every arc: (pin, new level, arc measured on Q or None).
-SEQUENCE = (("D", 1, "D_rise"), ("D", 0, "D_fall"), ("G", 0, None), ("D", 1, None),
-            ("G", 1, "G_rise"), ("G", 0, None), ("D", 0, None), ("G", 1, "G_fall"))
+@dataclass
+class Bench:
+    """A cell (its netlist and roles) at a corner; counts the ngspice processes it starts."""
+    dut: spice.Dut
+    corner: spice.Corner
+    data: str
+    enable: str
+    output: str
+    storage: str       # storage node: must end near a rail in constraint and pulse-width trials
+    hold_nodes: tuple  # nodes left floating in hold: clamped for leakage (none: a .nodeset)
+    tag: str           # first part of the run folders
+    numerics: Numerics = CHAR
+    processes: int = 0
+    runs: int = 0
+
+    def run_dir(self, name):
+        return spice.runs_dir(self.tag, self.corner.name, f"{self.dut.cell.name}_{name}")
+
+    def session(self, name, stimulus: Stimulus, options) -> spice.Session:
+        body = (f"vvdd VDD 0 dc {self.corner.vdd}\nvvss VSS 0 dc 0\n{stimulus.lines(self.corner.vdd)}\n"
+                f"cl {self.output} 0 {bench.CON_LOAD}p\n{self.dut.instance()}\n")
+        self.processes += 1
+        return spice.Session(spice.deck(self.corner, self.dut, body, options=options),
+                             self.run_dir(name))
+
+    def transient(self, s: spice.Session, tstop_ns, probes, values):
+        self.runs += 1
+        return s.transient(tstop_ns * 1e-9, self.numerics.tmax, probes, values)
+
+    def settled(self, w, want) -> bool:
+        """Q within the rail margin of want, and the storage node within it of a rail, at the end."""
+        vdd, m = self.corner.vdd, bench.RAIL_MARGIN * self.corner.vdd
+        s = w[f"v(xdut.{self.storage})"][-1]
+        return abs(w[f"v({self.output})"][-1] - want * vdd) < m and min(s, vdd - s) < m
 
 
-def timing_run(b: Bench, slew, load, name):
-    """Delays and output transitions (ns) of D->Q (transparent) and GATE->Q, and the charge
-    drawn by each input edge: pin capacitances (pF) averaged over the other input's level."""
-    vdd, ramp = b.corner.vdd, slew / 0.6
-    period = ramp + 1.5 + 20 * load           # ns: the edge, the slowest output, settling
-    times = [(k + 0.5) * period for k in range(len(SEQUENCE))]
-    d_edges = [(t, lv) for t, (p, lv, _) in zip(times, SEQUENCE) if p == "D"]
-    g_edges = [(t, lv) for t, (p, lv, _) in zip(times, SEQUENCE) if p == "G"]
-    body = b.body(source("d", b.data, 0, d_edges, ramp, vdd), source("g", b.enable, 1, g_edges, ramp, vdd), load)
-    w = spice.transient(b.corner, b.dut, body, len(SEQUENCE) * period * 1e-9, TMAX_TIMING,
-                        [f"v({b.output})", "i(vd)", "i(vg)"], b.run_dir(name))
-    t, q = w["time"] * 1e9, w[f"v({b.output})"]
-    out, charge = {}, {}
-    for tk, (pin, lv, arc) in zip(times, SEQUENCE):
-        lo, hi = tk - ramp / 2, tk + period / 2
-        if arc:
-            c = [_crossing(t, q, f * vdd, lo, hi, arc.endswith("rise")) for f in (0.5, 0.2, 0.8)]
-            if None in c:
-                raise SuholdError(f"{b.dut.cell.name}: Q did not switch on {arc} in {b.run_dir(name)}")
-            out[arc] = (c[0] - tk, abs(c[2] - c[1]))
-        i = w["i(vd)" if pin == "D" else "i(vg)"]
-        sel = (t >= tk - period / 2) & (t <= hi)
-        # the source delivers the charge: its current is negative while the pin rises
-        charge.setdefault((pin, lv), []).append(abs(np.trapezoid(i[sel], t[sel] * 1e-9)))
-    names = {"D": b.data, "G": b.enable}
-    out["caps"] = {(names[pin], lv): float(np.mean(qs)) / vdd * 1e12 for (pin, lv), qs in charge.items()}
+# ---- timing, energy and pin charge: one transient per (slew, load) -------------------------
+
+@dataclass(frozen=True)
+class Event:
+    pin: str           # "D" or "G" (the names of bench's sequences)
+    edge: str          # "rise" or "fall"
+    before: tuple      # (D, G, Q) before the event
+    q_edge: str        # "rise", "fall" or "" (Q does not switch)
+    first: bool        # the first event of its kind (repeats only lead to the next one)
+
+    @property
+    def arc(self):
+        return (self.pin, self.q_edge) if self.q_edge else None
+
+    @property
+    def passive(self):
+        """(pin, edge, (D, G, Q)) of an input edge that leaves Q alone."""
+        return None if self.q_edge else (self.pin, self.edge, self.before)
+
+
+def sequence_events(sequence) -> list:
+    """A sequence of (pin, new level) as events of a latch (transparent while G = 1)."""
+    d, g, q = 0, 1, 0
+    out, seen = [], set()
+    for pin, level in sequence:
+        before = (d, g, q)
+        if pin == "D":
+            d = level
+        else:
+            g = level
+        new_q = d if g else q
+        key = (pin, level, before)
+        out.append(Event(pin, "rise" if level else "fall", before,
+                         "" if new_q == q else ("rise" if new_q else "fall"), key not in seen))
+        seen.add(key)
+        q = new_q
     return out
 
 
+def timing_stimulus(b: Bench, sequence) -> Stimulus:
+    """A sequence's inputs, an event every {per} ns from half a period, each over {ramp} ns."""
+    names = {"D": b.data, "G": b.enable}
+    pins = {b.data: (0, []), b.enable: (1, [])}
+    for k, (pin, level) in enumerate(sequence):
+        pins[names[pin]][1].append((f"{k + 0.5:g} * {{per}}", "{ramp}", level))
+    return Stimulus(pins, ("per", "ramp"))
+
+
+def period(slew, load):
+    """ns between events: both input ramps, the slowest output, the settling of the internal nodes."""
+    return 2 * ramp(slew) + bench.SETTLE + bench.LOAD_TIME * load
+
+
+def timing_run(b: Bench, s: spice.Session, stim: Stimulus, sequence, slew, load) -> dict:
+    """The events of one run: {'arcs': {(pin, q edge): (delay ns, transition ns, energy pJ)},
+    'passive': {(pin, edge, state): energy pJ}, 'charge': {(pin, edge): [pC, ...]}}, each
+    from the first event of its kind. Energy: what VDD delivers from the event's ramp start to
+    the next one's, less the static power over that window (read at its end), less
+    load x VDD^2 when Q rises (the load's switching energy, which a tool adds itself)."""
+    vdd, p = b.corner.vdd, period(slew, load)
+    names = {"D": b.data, "G": b.enable}
+    values = dict(stim.values(per=p, ramp=ramp(slew)), cl=load * 1e-12)
+    probes = [f"v({b.output})", "i(vvdd)", f"i(vin_{b.data.lower()})", f"i(vin_{b.enable.lower()})"]
+    w = b.transient(s, len(sequence) * p, probes, values)
+    t, q, ivdd = w["time"] * 1e9, w[probes[0]], w["i(vvdd)"]
+    out = {"arcs": {}, "passive": {}, "charge": {}}
+    r = ramp(slew)
+    for k, e in enumerate(sequence_events(sequence)):
+        if not e.first:
+            continue
+        tk = (k + 0.5) * p
+        lo, hi = tk - r / 2, tk + p - r / 2
+        sel = (t >= lo) & (t <= hi)
+        ts = t[sel] * 1e-9
+        static = -vdd * ivdd[sel][-1]
+        energy = (-vdd * np.trapezoid(ivdd[sel], ts) - static * (ts[-1] - ts[0])) * 1e12
+        # the source delivers the pin's charge: its current is negative while the pin rises
+        i_in = w[f"i(vin_{names[e.pin].lower()})"][sel]
+        out["charge"].setdefault((e.pin, e.edge), []).append(abs(np.trapezoid(i_in, ts)) * 1e12)
+        if e.arc:
+            c = [crossing(t, q, f * vdd, lo, hi, e.q_edge == "rise") for f in (0.5, bench.OUT_LO, bench.OUT_HI)]
+            if None in c:
+                raise SuholdError(f"{b.dut.cell.name}: Q did not switch on {e.pin} {e.edge} (event {k}) "
+                                  f"in {s.dir}")
+            if e.q_edge == "rise":
+                energy -= load * vdd ** 2
+            out["arcs"][e.arc] = (c[0] - tk, abs(c[2] - c[1]), energy)
+        else:
+            out["passive"][e.passive] = energy
+    return out
+
+
+def sequence_runs(b: Bench, name, sequence, slew, loads) -> list:
+    """timing_run() of one sequence at one slew over loads, in one session."""
+    stim = timing_stimulus(b, sequence)
+    with b.session(name, stim, b.numerics.timing_options) as s:
+        return [timing_run(b, s, stim, sequence, slew, load) for load in loads]
+
+
+def timing_row(b: Bench, i) -> dict:
+    """The runs of one input slew: {'arcs': [one per load], 'inputs': the input-sequence run
+    at the datasheet load}, each sequence in a session of its own."""
+    slew = bench.SLEWS[i]
+    return {"arcs": [r["arcs"] for r in sequence_runs(b, f"arcs_{i}", bench.ARC_SEQUENCE, slew, bench.LOADS)],
+            "inputs": sequence_runs(b, f"inputs_{i}", bench.INPUT_SEQUENCE, slew, [bench.POINT_LOAD])[0]}
+
+
+# ---- searches: setup, hold, minimum pulse width --------------------------------------------
+
+def search(passes, guess, width, numerics: Numerics, what):
+    """The smallest x that passes (passes(x) iff x >= the boundary), within the numerics'
+    stopping width: a bracket of +-width around guess, moved and widened by doubling until
+    it holds, then halved. Returns the bracket's passing side."""
+    lo, hi, step = guess - width, guess + width, width
+    if passes(hi):
+        while passes(lo):
+            hi, lo, step = lo, lo - 2 * step, 2 * step
+            if lo < -bench.SEARCH_LIMIT:
+                raise SuholdError(f"{what}: everything passes above {-bench.SEARCH_LIMIT} ns")
+    else:
+        lo, hi = hi, hi + 2 * step
+        while not passes(hi):
+            lo, hi, step = hi, hi + 4 * step, 2 * step
+            if hi > bench.SEARCH_LIMIT:
+                raise SuholdError(f"{what}: nothing passes below {bench.SEARCH_LIMIT} ns")
+    while hi - lo > max(numerics.tol_abs, numerics.tol_rel * abs(hi)):
+        mid = (lo + hi) / 2
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def table_order(n1, n2) -> list:
+    """The first row, then the first column, then the rest row by row: every point after the
+    first row and column has the three neighbours a plane needs."""
+    return ([(0, j) for j in range(n2)] + [(i, 0) for i in range(1, n1)]
+            + [(i, j) for i in range(1, n1) for j in range(1, n2)])
+
+
+def bracket(table: dict, i, j, axis1, axis2):
+    """(guess, half-width) of the value at (i, j) from the points of the table already found:
+    the plane through (i-1, j), (i, j-1), (i-1, j-1), else the line through two points of the
+    row or column, each +-max(SEARCH_WIDTH_ABS, SEARCH_WIDTH_REL x guess); else the one
+    neighbour, +-half the ramp between the two slews as well; else 0 +-SEARCH_FIRST_WIDTH."""
+    def line(p1, p2, x1, x2, x):
+        return table[p1] + (table[p1] - table[p2]) * (x - x1) / (x1 - x2)
+    guess, spread = None, 0.0
+    if (i - 1, j) in table and (i, j - 1) in table and (i - 1, j - 1) in table:
+        guess = table[(i - 1, j)] + table[(i, j - 1)] - table[(i - 1, j - 1)]
+    elif (i, j - 1) in table and (i, j - 2) in table:
+        guess = line((i, j - 1), (i, j - 2), axis2[j - 1], axis2[j - 2], axis2[j])
+    elif (i - 1, j) in table and (i - 2, j) in table:
+        guess = line((i - 1, j), (i - 2, j), axis1[i - 1], axis1[i - 2], axis1[i])
+    elif (i, j - 1) in table:
+        guess, spread = table[(i, j - 1)], ramp(axis2[j] - axis2[j - 1]) / 2
+    elif (i - 1, j) in table:
+        guess, spread = table[(i - 1, j)], ramp(axis1[i] - axis1[i - 1]) / 2
+    if guess is None:
+        return 0.0, bench.SEARCH_FIRST_WIDTH
+    return guess, max(bench.SEARCH_WIDTH_ABS, bench.SEARCH_WIDTH_REL * abs(guess), spread)
+
+
+def constraint_stimulus(b: Bench, new) -> Stimulus:
+    """GATE falls at {tg} over {rg}; D goes from !new to new at {tg} + {u} over {rd}."""
+    return Stimulus({b.data: (1 - new, [("{tg} + {u}", "{rd}", new)]), b.enable: (1, [("{tg}", "{rg}", 0)])},
+                    ("tg", "u", "rd", "rg"))
+
+
+def constraint_trial(b: Bench, s, kind, new, x, d_slew, g_slew) -> bool:
+    """GATE falls at tg; D goes from !new to new at tg + u, u = -x for setup and x for hold.
+    Passes if the latch ends right (setup: new, hold: the old value) and settled."""
+    u = -x if kind == "setup" else x
+    rd, rg = ramp(d_slew), ramp(g_slew)
+    tg = bench.LEAD + max(rg / 2, rd / 2 - u)
+    values = dict(constraint_stimulus(b, new).values(tg=tg, u=u, rd=rd, rg=rg), cl=bench.CON_LOAD * 1e-12)
+    tstop = tg + max(u, 0) + rd / 2 + rg / 2 + bench.SETTLE
+    w = b.transient(s, tstop, [f"v({b.output})", f"v(xdut.{b.storage})"], values)
+    return b.settled(w, new if kind == "setup" else 1 - new)
+
+
+def constraint_table(b: Bench, kind, new, slews=bench.CON_SLEWS) -> np.ndarray:
+    """Setup or hold (ns) of D going to `new` against GATE falling, over (D slew, GATE slew)."""
+    found = {}
+    with b.session(f"{kind}{new}", constraint_stimulus(b, new), b.numerics.search_options) as s:
+        for i, j in table_order(len(slews), len(slews)):
+            guess, width = bracket(found, i, j, slews, slews)
+            found[(i, j)] = search(
+                lambda x: constraint_trial(b, s, kind, new, x, slews[i], slews[j]), guess, width,
+                b.numerics, f"{b.dut.cell.name} {kind} D={new} at {b.corner.name}, slews "
+                            f"{slews[i]}/{slews[j]} ns")
+    return np.array([[found[(i, j)] for j in range(len(slews))] for i in range(len(slews))])
+
+
+def pulse_stimulus(b: Bench) -> Stimulus:
+    """D goes from {d0} to {d1} at {td} over {rd}; GATE closes at {tc}, opens at {to} and
+    closes {w} later, each over {rg}."""
+    return Stimulus({b.data: ("{d0}", [("{td}", "{rd}", "{d1}")]),
+                     b.enable: (1, [("{tc}", "{rg}", 0), ("{to}", "{rg}", 1), ("{to} + {w}", "{rg}", 0)])},
+                    ("d0", "d1", "td", "rd", "tc", "to", "w", "rg"))
+
+
+def pulse_trial(b: Bench, s, new, width, g_slew) -> bool:
+    """The latch holds !new; D goes to new; GATE opens for `width` (50 % to 50 %) and closes.
+    Passes if the latch ends holding new, settled. No pulse (width <= 0) does not pass."""
+    if width <= 0:
+        return False
+    rg, rd = ramp(g_slew), ramp(bench.POINT_SLEW)
+    t_close = bench.LEAD + rg / 2
+    t_data = t_close + rg / 2 + bench.LEAD + rd / 2
+    t_open = t_data + rd / 2 + bench.LEAD + rg / 2
+    values = dict(pulse_stimulus(b).values(d0=1 - new, d1=new, td=t_data, rd=rd, tc=t_close, to=t_open,
+                                           w=width, rg=rg), cl=bench.CON_LOAD * 1e-12)
+    w = b.transient(s, t_open + width + rg / 2 + bench.SETTLE, [f"v({b.output})", f"v(xdut.{b.storage})"], values)
+    return b.settled(w, new)
+
+
+def pulse_widths(b: Bench, slews=bench.CON_SLEWS) -> np.ndarray:
+    """Minimum GATE high pulse (ns) per GATE slew: the wider of what writing a 1 and a 0 need."""
+    found = {new: {} for new in (1, 0)}
+    with b.session("pulse", pulse_stimulus(b), b.numerics.search_options) as s:
+        for i, slew in enumerate(slews):
+            for new in (1, 0):
+                guess, width = bracket(found[new], i, 0, slews, [0])
+                found[new][(i, 0)] = search(lambda x: pulse_trial(b, s, new, x, slew), guess, width,
+                                            b.numerics, f"{b.dut.cell.name} pulse width D={new} at "
+                                                        f"{b.corner.name}, slew {slew} ns")
+    return np.array([max(found[1][(i, 0)], found[0][(i, 0)]) for i in range(len(slews))])
+
+
 # ---- leakage ------------------------------------------------------------------------------
-
-def _op(b: Bench, body, name, probes):
-    text = spice.run_ngspice(spice.deck(b.corner, b.dut, body, "op\nprint " + " ".join(probes)),
-                             b.run_dir(name))
-    vals = dict(re.findall(r"^(\S+) = (\S+)$", text, re.M))
-    return {p: float(vals[p.lower()]) for p in probes}
-
 
 def leakage(b: Bench, state, levels=None):
     """Leakage power (pW) of a state (D, GATE, Q): from the supply and, in hold, from sources
@@ -138,8 +389,11 @@ def leakage(b: Bench, state, levels=None):
         probes += [f"i(vclamp{k})" for k in range(len(b.hold_nodes))]
     elif g == 0:
         extra = f".nodeset v({b.output})={qv * vdd:.6g} v(xdut.{b.storage})={levels[b.storage]:.6g}\n"
-    body = b.body(source("d", b.data, d, vdd=vdd), source("g", b.enable, g, vdd=vdd), POINT_LOAD, extra)
-    r = _op(b, body, f"leak_{d}{g}{qv}", probes)
+    body = (f"vvdd VDD 0 dc {vdd}\nvvss VSS 0 dc 0\nvd {b.data} 0 dc {d * vdd:.6g}\n"
+            f"vg {b.enable} 0 dc {g * vdd:.6g}\ncl {b.output} 0 {bench.POINT_LOAD}p\n{extra}{b.dut.instance()}\n")
+    b.processes += 1
+    b.runs += 1
+    r = spice.op(b.corner, b.dut, body, probes, b.run_dir(f"leak_{d}{g}{qv}"))
     if abs(r[f"v({b.output})"] - qv * vdd) > 0.1 * vdd:
         raise SuholdError(f"{b.dut.cell.name}: state D={d} GATE={g} Q={qv} does not hold at {b.corner.name}")
     power = -vdd * r["i(vvdd)"]
@@ -148,50 +402,13 @@ def leakage(b: Bench, state, levels=None):
     return power * 1e12, {n: r[f"v(xdut.{n})"] for n in watched}
 
 
-def leakage_states(b: Bench, pool):
+def leakage_states(b: Bench) -> dict:
     """{(D, GATE, Q): pW}. The transparent states run first: they give the levels written for
     each Q, at which the hold states clamp the floating nodes (or set the storage node)."""
-    open_ = [s for s in LEAK_STATES if s[1] == 1]
-    res = dict(zip(open_, pool.map(lambda s: leakage(b, s), open_)))
+    res = {s: leakage(b, s) for s in bench.LEAK_STATES if s[1] == 1}
     levels = {s[2]: v for s, (_, v) in res.items()}
-    held = [s for s in LEAK_STATES if s[1] == 0]
-    res.update(zip(held, pool.map(lambda s: leakage(b, s, levels[s[2]]), held)))
-    return {s: res[s][0] for s in LEAK_STATES}
-
-
-# ---- setup and hold ----------------------------------------------------------------------
-
-def trial(b: Bench, kind, new, u, d_slew, g_slew, name):
-    """One latch run: GATE falls at tg, D goes from !new to new at tg + u (ns). True if the
-    latch ends up right: setup wants the new value, hold the old one; Q within 10 % of its
-    rail, and the storage node within 10 % of a rail (not half charged)."""
-    vdd, rd, rg = b.corner.vdd, d_slew / 0.6, g_slew / 0.6
-    tg = 2.0                                 # ns: room for the earliest D edge of WINDOW
-    tstop = tg + max(u, 0) + rd / 2 + rg / 2 + 1.5
-    body = b.body(source("d", b.data, 1 - new, [(tg + u, new)], rd, vdd),
-                  source("g", b.enable, 1, [(tg, 0)], rg, vdd), CON_LOAD)
-    probes = [f"v({b.output})", f"v(xdut.{b.storage})"]
-    w = spice.transient(b.corner, b.dut, body, tstop * 1e-9, TMAX_TRIAL, probes, b.run_dir(name))
-    want = new if kind == "setup" else 1 - new
-    s = w[probes[1]][-1]
-    return abs(w[probes[0]][-1] - want * vdd) < 0.1 * vdd and min(s, vdd - s) < 0.1 * vdd
-
-
-def constraint(b: Bench, kind, new, d_slew, g_slew, name):
-    """Setup (GATE fall minus D edge) or hold (D edge minus GATE fall) in ns, by bisection of
-    the D edge time over WINDOW with STEPS steps; the value returned is on the passing side."""
-    good, bad = (WINDOW[0], WINDOW[1]) if kind == "setup" else (WINDOW[1], WINDOW[0])
-    for u, want in ((good, True), (bad, False)):
-        if trial(b, kind, new, u, d_slew, g_slew, f"{name}_end{'ok' if want else 'ko'}") != want:
-            raise SuholdError(f"{b.dut.cell.name}: {kind} search window {WINDOW} ns does not bracket "
-                              f"the {kind} time at {b.corner.name} (see {b.run_dir(name)}_end*)")
-    for step in range(STEPS):
-        mid = (good + bad) / 2
-        if trial(b, kind, new, mid, d_slew, g_slew, f"{name}_{step:02d}"):
-            good = mid
-        else:
-            bad = mid
-    return -good if kind == "setup" else good
+    res.update({s: leakage(b, s, levels[s[2]]) for s in bench.LEAK_STATES if s[1] == 0})
+    return {s: res[s][0] for s in bench.LEAK_STATES}
 
 
 # ---- whole cells -------------------------------------------------------------------------
@@ -205,78 +422,97 @@ def gds_area(cell: Cell) -> float:
     return box.width() * ly.dbu * box.height() * ly.dbu
 
 
-def lef_area(name: str) -> float:
-    text = stdcell("lef", "sg13g2_stdcell.lef").read_text()
-    m = re.search(rf"MACRO {name}\b.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
-    if not m:
-        raise SuholdError(f"no MACRO {name} in the kit's LEF")
-    return float(m.group(1)) * float(m.group(2))
-
-
-def kit_dut(name: str) -> spice.Dut:
-    """The kit's CDL of one cell as a Dut (M cards turned into X cards)."""
-    return spice.dut(KitCell(name), "cdl")
-
-
-def _bench(cell: Cell, dut_, corner, tag, storage, hold_nodes):
+def make_bench(cell: Cell, dut_, corner, tag, numerics=CHAR) -> Bench:
     meta = cell.meta
     if meta.get("kind") != "latch":
         raise SuholdError(f"{cell.name}: char knows latch cells only (cell.toml kind = {meta.get('kind')!r})")
-    return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], storage, tuple(hold_nodes), tag)
+    return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], meta["storage_node"],
+                 tuple(meta.get("hold_nodes", ())), tag, numerics)
+
+
+@dataclass
+class Cost:
+    processes: int = 0
+    runs: int = 0
+    seconds: float = 0.0
+    cores: int = field(default_factory=lambda: len(os.sched_getaffinity(0)))
+
+
+def _progress(cell, corner, what, k, n):
+    print(f"char {cell} {corner}: {what} ({k} of {n})", flush=True)
 
 
 def characterise(cell: Cell, corner, pool, tag="char") -> dict:
-    """The figures of one cell at one corner, on its extracted netlist."""
-    b = _bench(cell, spice.dut(cell, "pex"), corner, tag, cell.meta["storage_node"], cell.meta["hold_nodes"])
-    grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
-    tim = dict(zip(grid, pool.map(lambda ij: timing_run(b, SLEWS[ij[0]], LOADS[ij[1]],
-                                                        f"tim_{ij[0]}{ij[1]}"), grid)))
-    cons_keys = [(kind, new, i, j) for kind in ("setup", "hold") for new in (1, 0)
-                 for i in range(len(CON_SLEWS)) for j in range(len(CON_SLEWS))]
-    cons = dict(zip(cons_keys, pool.map(
-        lambda k: constraint(b, k[0], k[1], CON_SLEWS[k[2]], CON_SLEWS[k[3]],
-                             f"{k[0]}{k[1]}_{k[2]}{k[3]}"), cons_keys)))
-    leak = leakage_states(b, pool)
-    shape = (len(SLEWS), len(LOADS))
-    arcs = {}
-    for arc in ("D_rise", "D_fall", "G_rise", "G_fall"):
-        arcs[arc] = (np.array([tim[ij][arc][0] for ij in grid]).reshape(shape),
-                     np.array([tim[ij][arc][1] for ij in grid]).reshape(shape))
-    caps = tim[(SLEWS.index(POINT_SLEW), LOADS.index(POINT_LOAD))]["caps"]
-    n = len(CON_SLEWS)
-    return {
-        "name": cell.name, "meta": cell.meta, "area": gds_area(cell), "leakage": leak,
-        "arcs": arcs, "caps": caps,
-        "constraints": {(kind, new): np.array([cons[(kind, new, i, j)] for i in range(n)
-                                               for j in range(n)]).reshape(n, n)
-                        for kind in ("setup", "hold") for new in (1, 0)},
-    }
+    """The figures of one cell at one corner, on its extracted netlist; the jobs (each timing
+    row, each constraint table, the pulse widths, the leakage states) run in the pool."""
+    start = time.monotonic()
+    b = make_bench(cell, spice.dut(cell, "pex"), corner, tag)
+    jobs = {pool.submit(timing_row, b, i): ("timing", i) for i in range(len(bench.SLEWS))}
+    jobs.update({pool.submit(constraint_table, b, kind, new): (kind, new) for kind in ("setup", "hold")
+                 for new in (1, 0)})
+    jobs[pool.submit(pulse_widths, b)] = ("pulse", None)
+    jobs[pool.submit(leakage_states, b)] = ("leakage", None)
+    if cell.meta.get("hold_nodes"):
+        jobs.update({pool.submit(strike.retention, b.dut, corner, held): ("retention", held) for held in (0, 1)})
+    got = {}
+    for k, f in enumerate(as_completed(jobs), start=1):
+        what, arg = jobs[f]
+        got[(what, arg)] = f.result()
+        label = {"timing": f"timing at slew {bench.SLEWS[arg] if arg is not None else ''} ns",
+                 "setup": f"setup table D={arg}", "hold": f"hold table D={arg}",
+                 "pulse": "minimum pulse width", "leakage": "leakage states",
+                 "retention": f"retention holding {arg}"}[what]
+        _progress(cell.name, corner.name, label, k, len(jobs))
+    rows = [got[("timing", i)] for i in range(len(bench.SLEWS))]
+    arcs = {a: tuple(np.array([[row["arcs"][j][a][m] for j in range(len(bench.LOADS))] for row in rows])
+                     for m in range(3)) for a in rows[0]["arcs"][0]}
+    passive = {key: np.array([row["inputs"]["passive"][key] for row in rows]) for key in rows[0]["inputs"]["passive"]}
+    point = rows[bench.SLEWS.index(bench.POINT_SLEW)]["inputs"]
+    names = {"D": b.data, "G": b.enable}
+    caps = {(names[p], 1 if edge == "rise" else 0): float(np.mean(qs)) / corner.vdd
+            for (p, edge), qs in point["charge"].items()}
+    retention = None
+    if cell.meta.get("hold_nodes"):
+        retention = strike.retention_text(cell, corner, b.dut, [got[("retention", h)] for h in (0, 1)])
+    return {"name": cell.name, "meta": cell.meta, "area": gds_area(cell), "leakage": got[("leakage", None)],
+            "retention": retention,
+            "arcs": arcs, "passive": passive, "caps": caps, "pulse": got[("pulse", None)],
+            "constraints": {(kind, new): got[(kind, new)] for kind in ("setup", "hold") for new in (1, 0)},
+            "cost": Cost(b.processes, b.runs, time.monotonic() - start)}
 
 
 def reference(cell: Cell, corner, pool, tag="char") -> dict:
     """The kit's reference cell of `cell` on the same bench at the datasheet point only, from
     the kit's CDL netlist (not extracted)."""
     name = cell.meta["reference"]
-    b = _bench(cell, kit_dut(name), corner, tag, KitCell(name).meta["storage_node"], ())
-    tim = timing_run(b, POINT_SLEW, POINT_LOAD, "tim_point")
+    b = make_bench(KitCell(name), spice.dut(KitCell(name), "cdl"), corner, tag)
+
+    def point_timing():
+        point = (bench.POINT_SLEW, [bench.POINT_LOAD])
+        arcs = sequence_runs(b, "arcs_point", bench.ARC_SEQUENCE, *point)[0]["arcs"]
+        return dict(sequence_runs(b, "inputs_point", bench.INPUT_SEQUENCE, *point)[0], arcs=arcs)
     keys = [(kind, new) for kind in ("setup", "hold") for new in (1, 0)]
-    cons = pool.map(lambda k: constraint(b, k[0], k[1], POINT_SLEW, POINT_SLEW, f"{k[0]}{k[1]}_point"),
-                    keys)
-    leak = leakage_states(b, pool)
+    point = (bench.POINT_SLEW,)
+    tim = pool.submit(point_timing)
+    cons = [pool.submit(constraint_table, b, kind, new, point) for kind, new in keys]
+    pulse = pool.submit(pulse_widths, b, point)
+    leak = leakage_states(b)
+    tim = tim.result()
+    arcs = {f"{'D' if p == 'D' else 'G'}_{q}": v for (p, q), v in tim["arcs"].items()}
     return {"name": name, "corner": corner.name, "area": lef_area(name),
-            "arcs": {a: tim[a] for a in ("D_rise", "D_fall", "G_rise", "G_fall")},
-            "caps": {f"{p}{lv}": c for (p, lv), c in tim["caps"].items()},
-            "constraints": {f"{k}{n}": v for (k, n), v in zip(keys, cons)},
+            "arcs": {a: (d, tr) for a, (d, tr, _) in arcs.items()},
+            "energy": {a: e for a, (_, _, e) in arcs.items()},
+            "caps": {f"{b.data if p == 'D' else b.enable}{1 if e == 'rise' else 0}": float(np.mean(qs)) / corner.vdd
+                     for (p, e), qs in tim["charge"].items()},
+            "constraints": {f"{k}{n}": float(f.result()[0, 0]) for (k, n), f in zip(keys, cons)},
+            "pulse": float(pulse.result()[0]),
             "leakage": float(np.mean(list(leak.values())))}
 
 
-def lib_path(corner_name, lib_dir=LIB_DIR) -> Path:
-    return Path(lib_dir) / f"suhold_{corner_name}.lib"
-
-
-def run_char(corner_name, cell_names=None, lib_dir=LIB_DIR, tag="char", with_reference=True) -> Path:
+def run_char(corner_name, cell_names=None, lib_dir=liberty.LIB_DIR, tag="char", with_reference=True) -> tuple:
     """Characterises the cells at one corner and writes the Liberty file into lib_dir; with
-    with_reference also the kit reference figures (for the datasheet)."""
+    with_reference also the kit reference figures (for the datasheet). Returns (the Liberty
+    path, the characterise() results)."""
     corner = spice.corner(corner_name)
     cells = [get_cell(n) for n in cell_names] if cell_names else all_cells()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -285,75 +521,66 @@ def run_char(corner_name, cell_names=None, lib_dir=LIB_DIR, tag="char", with_ref
             for c in {c.meta["reference"]: c for c in cells}.values():    # each reference once
                 ref = reference(c, corner, pool, tag)
                 replace_file(REF_DIR / f"ref_{ref['name']}_{corner.name}.json", json.dumps(ref, indent=1))
-    out = lib_path(corner.name, lib_dir)
+    out = liberty.lib_path(corner.name, lib_dir)
     replace_file(out, liberty.library_text(corner, data))
-    return out
+    return out, data
 
 
-# ---- Verilog view ------------------------------------------------------------------------
+# ---- cost report --------------------------------------------------------------------------
 
-def point(lib: liberty.Group, cell, related, kind):
-    """A table value of the output's arc from `related` at the datasheet point (a table index)."""
-    c = lib.one("cell", cell)
-    pin_q = [p for p in c.all("pin") if p.get("direction") == "output"]
-    t = [t for p in pin_q for t in p.all("timing") if t.get("related_pin") == related]
-    if len(t) != 1:
-        raise SuholdError(f"{cell}: {len(t)} output timing groups from {related}")
-    i1, i2, v = t[0].one(kind).table()
-    return float(v[i1.index(POINT_SLEW), i2.index(POINT_LOAD)])
+COST_HEADER = ("# Characterisation cost\n\n"
+               "What `python -m suhold char` spent per cell and corner: ngspice processes (at most "
+               f"{bench.MAX_PROCESSES}), analyses run in them, and the wall time on the cores it had. Written by "
+               "char; the times are those of the run that wrote this file.\n\n"
+               "| cell | corner | ngspice processes | analyses | wall time (s) | cores |\n|---|---|---|---|---|---|\n")
 
 
-def specify(lib_dir=LIB_DIR) -> dict:
-    """{cell: {(related pin, 'cell_rise' or 'cell_fall'): (typ, slow or None)}} in ns."""
-    typ = liberty.read(lib_path("typ", lib_dir))
-    slow = liberty.read(lib_path("slow", lib_dir)) if lib_path("slow", lib_dir).exists() else None
+def read_cost() -> dict:
+    """{(cell, corner): Cost} from reports/char_cost.md."""
     out = {}
-    for c in typ.all("cell"):
-        meta = Cell(c.name).meta
-        out[c.name] = {(rel, kind): (point(typ, c.name, rel, kind),
-                                     point(slow, c.name, rel, kind) if slow else None)
-                       for rel in (meta["data"], meta["enable"]) for kind in ("cell_rise", "cell_fall")}
+    if COST.exists():
+        for line in COST.read_text().splitlines():
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if len(cells) == 6 and cells[2].isdigit():
+                out[(cells[0], cells[1])] = Cost(int(cells[2]), int(cells[3]), float(cells[4]), int(cells[5]))
     return out
 
 
-def verilog_text(lib_dir=LIB_DIR) -> str:
-    """Each cell's functional model with a specify block: (min:typ:max) = (typ:typ:slow) from
-    the Liberty files (no fast corner is characterised, so min is typ), or typ alone while no
-    slow Liberty exists."""
-    lines = ["// Suhold cells: functional models with path delays (ns) read from",
-             f"// views/lib/suhold_typ.lib and suhold_slow.lib at input slew {POINT_SLEW} ns (20-80 %)",
-             f"// and load {POINT_LOAD} pF, written as (min:typ:max) = (typ:typ:slow). Generated by",
-             "// python -m suhold char; do not edit.", "`timescale 1ns/1ps", ""]
-    for name, vals in specify(lib_dir).items():
-        meta = Cell(name).meta
-
-        def v(rel, kind):
-            t, s = vals[(rel, kind)]
-            return f"{t:.6g}:{t:.6g}:{s:.6g}" if s is not None else f"{t:.6g}"
-        spec = ["  specify"] + [f"    ({rel} => {meta['output']}) = ({v(rel, 'cell_rise')}, {v(rel, 'cell_fall')});"
-                                for rel in (meta["data"], meta["enable"])] + ["  endspecify"]
-        model = Cell(name).model_path.read_text().rstrip()
-        k = model.rindex("endmodule")
-        lines += [model[:k].rstrip(), *spec, model[k:], ""]
-    return "\n".join(lines)
+def write_cost(corner_name, costs: dict):
+    """Replaces this corner's rows of reports/char_cost.md."""
+    rows = {k: v for k, v in read_cost().items() if k[1] != corner_name}
+    rows.update({(cell, corner_name): c for cell, c in costs.items()})
+    order = {n: i for i, n in enumerate(spice.CORNERS)}
+    text = COST_HEADER + "".join(f"| {cell} | {corner} | {c.processes} | {c.runs} | {c.seconds:.0f} | {c.cores} |\n"
+                                 for (cell, corner), c in sorted(rows.items(), key=lambda kv: (kv[0][0], order[kv[0][1]])))
+    replace_file(COST, text)
 
 
 def char_command(args) -> int:
+    from . import verilog
+    from .datasheet import DATASHEET, write_datasheet
+    from .targets import UNMET, write_unmet
     corner = spice.corner(args.corner)
     names = args.cells or None
     for n in names or []:
         get_cell(n)
-    out = run_char(corner.name, names)
+    out, data = run_char(corner.name, names)
     print(f"wrote {out.relative_to(ROOT)}")
-    if lib_path("typ").exists():
-        replace_file(VERILOG, verilog_text())
-        print(f"wrote {VERILOG.relative_to(ROOT)}")
-        from .targets import UNMET, write_unmet
+    for d in data:
+        if d["retention"]:
+            replace_file(strike.retention_path(d["name"], corner.name), d["retention"])
+            print(f"wrote {strike.retention_path(d['name'], corner.name).relative_to(ROOT)}")
+    write_cost(corner.name, {d["name"]: d["cost"] for d in data})
+    print(f"wrote {COST.relative_to(ROOT)}")
+    if all(liberty.lib_path(c).exists() for c in spice.CORNERS):
+        replace_file(verilog.VERILOG, verilog.verilog_text())
+        print(f"wrote {verilog.VERILOG.relative_to(ROOT)}")
+    else:
+        print(f"{verilog.VERILOG.relative_to(ROOT)} not written: it needs the Liberty files of every corner "
+              f"({', '.join(spice.CORNERS)})")
+    if liberty.lib_path("typ").exists():
         write_unmet()
         print(f"wrote {UNMET.relative_to(ROOT)}")
-    else:
-        print(f"{VERILOG.relative_to(ROOT)} not written: it needs views/lib/suhold_typ.lib (char --corner typ)")
-    from .datasheet import DATASHEET, write_datasheet
     write_datasheet()
     print(f"wrote {DATASHEET.relative_to(ROOT)}")
     return 0

@@ -1,61 +1,33 @@
-"""reports/datasheet.md: each cell beside the kit's reference cell, from the project's Liberty
-files, the kit reference figures of the same bench (build/char, written by char) and the kit's
-own Liberty; plus the figures other drivers leave in reports/ (critical charge, retention,
-block), or 'not yet run'."""
+"""reports/datasheet.md: each cell beside the kit's reference cell at every corner, from the
+project's Liberty files, the kit reference figures on the same bench (reports/reference,
+written by char) and the kit's own Liberty; plus the figures other drivers leave in reports/
+(critical charge, retention, block), or 'not yet run'."""
 import json
 
-from . import liberty, spice
+from . import bench, liberty, spice
 from .cells import all_cells, references
-from .char import CON_SLEWS, POINT_LOAD, POINT_SLEW, REF_DIR, lib_path
-from .kit import ROOT, replace_file, stdcell
+from .kit import ROOT, replace_file
 
 DATASHEET = ROOT / "reports" / "datasheet.md"
 REPORTS = ROOT / "reports"
+REF_DIR = REPORTS / "reference"     # the kit reference cells on our bench, written by char
 # The KIT-NOTES reference table: CK-Q rise/fall (ps) of the kit netlist at 10 fF, 96.6 ps.
 KIT_NOTES_CKQ = {"sg13g2_dlhq_1": {"typ": (204, 207), "slow": (304, 312)}}
 NOT_RUN = "not yet run"
 
 
 def kit_lib(corner):
-    name = f"sg13g2_stdcell_{corner.name}_{corner.vdd:.2f}V_{corner.temp:g}C".replace(".", "p", 1)
-    return liberty.read(stdcell("lib", f"{name}.lib"))
-
-
-def _arc(cell_group, related, kind, x1, x2):
-    pin = [p for p in cell_group.all("pin") if p.get("direction") == "output"][0]
-    t = [t for t in pin.all("timing") if t.get("related_pin") == related][0]
-    return liberty.interpolate(t.one(kind).table(), x1, x2)
-
-
-def _constraint(cell_group, data, enable, ttype, kind):
-    pin = cell_group.one("pin", data)
-    t = [t for t in pin.all("timing") if t.get("related_pin") == enable and t.get("timing_type") == ttype][0]
-    return liberty.interpolate(t.one(kind).table(), POINT_SLEW, POINT_SLEW)
-
-
-def lib_figures(lib, name, meta):
-    """Datasheet figures (ps, pW, fF, um2) of one cell in a Liberty file, at the datasheet
-    point (interpolated in the kit's tables, an index point of ours)."""
-    c = lib.one("cell", name)
-    d, g = meta["data"], meta["enable"]
-    f = {"area": float(c.get("area")), "leakage": float(c.get("cell_leakage_power"))}
-    for rel, arc in ((g, "G"), (d, "D")):
-        for edge in ("rise", "fall"):
-            f[f"{arc}_{edge}"] = 1e3 * _arc(c, rel, f"cell_{edge}", POINT_SLEW, POINT_LOAD)
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            f[f"{kind}_{edge}"] = 1e3 * _constraint(c, d, g, f"{kind}_falling", f"{edge}_constraint")
-    for pin in (d, g):
-        f[f"cap_{pin}"] = 1e3 * float(c.one("pin", pin).get("capacitance"))
-    return f
+    return liberty.read(liberty.kit_lib_path(corner))
 
 
 def ref_figures(path, meta):
     """The kit reference cell on our bench (json from char.reference) in datasheet units."""
     r = json.loads(path.read_text())
-    f = {"area": r["area"], "leakage": r["leakage"]}
+    f = {"area": r["area"], "leakage": r["leakage"], "pulse": 1e3 * r["pulse"]}
     for arc, (delay, _) in r["arcs"].items():
         f[arc] = 1e3 * delay
+    for edge in ("rise", "fall"):
+        f[f"energy_{edge}"] = 1e3 * r["energy"][f"G_{edge}"]
     for key, v in r["constraints"].items():
         f[f"{key[:-1]}_{'rise' if key[-1] == '1' else 'fall'}"] = 1e3 * v
     for pin in (meta["data"], meta["enable"]):
@@ -68,24 +40,27 @@ ROWS = (("area", "area (um2)", "{:.2f}"),
         ("D_rise", "D->Q rise, transparent (ps)", "{:.1f}"), ("D_fall", "D->Q fall, transparent (ps)", "{:.1f}"),
         ("setup_rise", "setup, D rising (ps)", "{:.1f}"), ("setup_fall", "setup, D falling (ps)", "{:.1f}"),
         ("hold_rise", "hold, D rising (ps)", "{:.1f}"), ("hold_fall", "hold, D falling (ps)", "{:.1f}"),
+        ("pulse", "minimum GATE high pulse (ps)", "{:.1f}"),
+        ("energy_rise", "internal energy, GATE->Q rise (fJ)", "{:.2f}"),
+        ("energy_fall", "internal energy, GATE->Q fall (fJ)", "{:.2f}"),
         ("leakage", "leakage, mean of states (pW)", "{:.0f}"))
 
 
 def _cell_section(cell):
     meta = cell.meta
     ref = meta["reference"]
-    corners = [spice.CORNERS[n] for n in ("typ", "slow")]
+    corners = list(spice.CORNERS.values())
     cols, head = [], []
     for c in corners:
-        p = lib_path(c.name)
-        cols.append(lib_figures(liberty.read(p), cell.name, meta) if p.exists() else None)
+        p = liberty.lib_path(c.name)
+        cols.append(liberty.point_figures(liberty.read(p), cell.name, meta) if p.exists() else None)
         head.append(f"{cell.name} {c.name}")
     for c in corners:
         p = REF_DIR / f"ref_{ref}_{c.name}.json"
         cols.append(ref_figures(p, meta) if p.exists() else None)
         head.append(f"{ref} {c.name}, same bench")
     for c in corners:
-        cols.append(lib_figures(kit_lib(c), ref, meta))
+        cols.append(liberty.point_figures(kit_lib(c), ref, meta))
         head.append(f"{ref} {c.name}, kit Liberty")
     rows = list(ROWS) + [(f"cap_{p}", f"pin capacitance {p} (fF)", "{:.2f}")
                          for p in (meta["data"], meta["enable"])]
@@ -96,15 +71,31 @@ def _cell_section(cell):
     out += ["", "Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):"]
     for i, c in enumerate(corners):
         notes = KIT_NOTES_CKQ.get(ref, {}).get(c.name)
-        got = cols[2 + i]
+        got = cols[len(corners) + i]
         mine = f"{got['G_rise']:.0f}/{got['G_fall']:.0f}" if got else NOT_RUN
         out.append(f"- {c.name}: this bench {mine}, KIT-NOTES {'/'.join(map(str, notes)) if notes else 'none'}")
+    out += ["", *_hold_leakage(cell, corners)]
     out += ["", *_targets(cell, cols[0])]
     out += ["", *_included(f"Sign-off ({cell.name}; filled by `python -m suhold check`)",
                            REPORTS / f"check_{cell.name}.txt", code=True),
-            "", *_strike(cell.name, ref), "",
-            *_included(f"Retention ({cell.name}, slow; filled by `python -m suhold qcrit`)",
-                       REPORTS / f"retention_{cell.name}_slow.txt"), ""]
+            "", *_strike(cell.name, ref), ""]
+    return out
+
+
+def _hold_leakage(cell, corners):
+    """Where the cell leaves nodes floating in hold, its hold-state leakage holds only while
+    they do: up to the retention time, per corner (reports/retention_<cell>_<corner>.txt)."""
+    nodes = cell.meta.get("hold_nodes") or []
+    if not nodes:
+        return [f"Hold-state leakage: {cell.name} leaves no node floating in hold; its leakage holds for "
+                "any length of hold."]
+    out = [f"Hold-state leakage: {cell.name} leaves {', '.join(nodes)} floating in hold; the hold states' "
+           "leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which "
+           "the node has drifted and the cell draws more (or has lost its state). Retention, by corner "
+           "(written by `python -m suhold char`):", ""]
+    for c in corners:
+        path = REPORTS / f"retention_{cell.name}_{c.name}.txt"
+        out.append(f"- {c.name}: " + (path.read_text().strip().replace("\n", " ") if path.exists() else NOT_RUN))
     return out
 
 
@@ -236,15 +227,23 @@ def _included(title, path, code=False):
 
 def datasheet_text():
     cells = all_cells()
+    p, load, cs = bench.POINT_SLEW * 1e3, bench.POINT_LOAD * 1e3, ", ".join(f"{s:g}" for s in bench.CON_SLEWS)
     out = ["# Suhold datasheet", "",
-           "Written by `python -m suhold char`; do not edit. Figures at input slew "
-           f"{POINT_SLEW * 1e3:g} ps (20-80 %, linear ramp), load {POINT_LOAD * 1e3:g} fF, delays 50 % to 50 %;"
-           f" setup and hold at {POINT_SLEW * 1e3:g} ps on D and GATE (index points "
-           f"of {', '.join(f'{s:g}' for s in CON_SLEWS)} ns), on the passing side of a 14-step bisection, "
-           "with Q within 10 % of its rail and the storage node (cell.toml storage_node) within 10 % of a rail.",
+           f"Written by `python -m suhold char`; do not edit. Corners: "
+           + "; ".join(f"{c.name} = {c.lib}, {c.vdd:g} V, {c.temp:g} C" for c in spice.CORNERS.values()) + ". "
+           f"Figures at input slew {p:g} ps (20-80 %, linear ramp), load {load:g} fF, delays 50 % to 50 %, "
+           "transitions 20-80 %. Setup, hold and the minimum GATE high pulse are interpolated at "
+           f"{p:g} ps in their tables (index {cs} ns), as in the kit's; each table value is the passing side "
+           "of a search whose last bracket is narrower than "
+           f"max({bench.SEARCH_TOL_ABS * 1e3:g} ps, {bench.SEARCH_TOL_REL * 100:g} %), passing meaning Q within "
+           f"{bench.RAIL_MARGIN * 100:g} % of its rail and the storage node (cell.toml storage_node) within "
+           f"{bench.RAIL_MARGIN * 100:g} % of a rail, {bench.SETTLE:g} ns after the last edge.",
            "Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: "
            "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, "
            "KIT-NOTES). Kit Liberty: its tables interpolated at the same point.",
+           "Internal energy: what VDD delivers from the input edge until the next event, less the static "
+           "power over that time and, when Q rises, less load x VDD^2 (the load's switching energy, which "
+           "a power tool adds itself), as the kit's tables count it.",
            "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; in hold the "
            "nodes a cell leaves floating (cell.toml hold_nodes) are clamped at the level they were written to "
            "and the clamps' power counted. Pin capacitance: the charge an "

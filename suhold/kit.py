@@ -1,5 +1,6 @@
 """Where the kit and the tools are, and how every tool is run: one run folder per run."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -31,6 +32,14 @@ def kit_path(*parts) -> Path:
 
 def stdcell(*parts) -> Path:
     return kit_path("libs.ref", "sg13g2_stdcell", *parts)
+
+
+def lef_area(name: str) -> float:
+    """um2 of a kit cell, from the kit's LEF."""
+    m = re.search(rf"MACRO {name}\b.*?SIZE ([0-9.]+) BY ([0-9.]+)", stdcell("lef", "sg13g2_stdcell.lef").read_text(), re.S)
+    if not m:
+        raise SuholdError(f"no MACRO {name} in the kit's LEF")
+    return float(m.group(1)) * float(m.group(2))
 
 
 def python_exe() -> str:

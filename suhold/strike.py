@@ -45,9 +45,10 @@ Disturbance: a storage node forced to the rail of an allowed direction (through 
 switch) for a time, then released; the longest time after which the cell is not upset at the
 end of WINDOW after the release, by log bisection between DISTURB_LO and DISTURB_HI.
 
-Retention: the latch holds each value, unstruck, with D opposite, for RETENTION_TSTOP; the
-retention time is from the enable's hold edge until Q crosses VDD/2; the worse held value is
-the figure. A node that settles on its own side (leakage balance) retains past RETENTION_TSTOP.
+Retention (run by `char` at every corner, since it bounds the hold-state leakage): the latch
+holds each value, unstruck, with D opposite, for RETENTION_TSTOP; the retention time is from
+the enable's hold edge until Q crosses VDD/2; the worse held value is the figure. A node that
+settles on its own side (leakage balance) retains past RETENTION_TSTOP.
 """
 import csv
 import math
@@ -61,7 +62,7 @@ from pathlib import Path
 import numpy as np
 
 from . import lvs, spice
-from .cells import Cell, KitCell, get_cell_or_reference
+from .cells import Cell, get_cell_or_reference
 from .kit import ROOT, SuholdError, replace_file
 
 T_HOLD = 1.0e-9       # enable edge into hold
@@ -515,7 +516,7 @@ def smallest(rows: list, key: str):
 
 def qcrit_command(args) -> int:
     """python -m suhold qcrit CELL [--corner C]: writes reports/qcrit_, pairs_, floating_ and
-    disturb_<cell>_<corner>.tsv, and for our cells reports/retention_<cell>_<corner>.txt."""
+    disturb_<cell>_<corner>.tsv."""
     cell = get_cell_or_reference(args.cell)
     c = spice.corner(args.corner)
     dut_ = spice.dut(cell, "pex")
@@ -529,7 +530,6 @@ def qcrit_command(args) -> int:
                for h in (0, 1) for tr, tf in SHAPES]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         level = dict(zip((0, 1), pool.map(levels, [dut_] * 2, [c] * 2, (0, 1))))
-        kept = [pool.submit(retention, dut_, c, h) for h in (0, 1)] if not isinstance(cell, KitCell) else None
         disturbs = [(n, d, h) for n in cell.meta["storage_nodes"] for d in directions(dut_, n, found)
                     for h in (0, 1) if (level[h][n] < c.vdd / 2) == (d == "up")]
         disturbed = pool.map(disturb_job, [(dut_, c, h, n, d) for n, d, h in disturbs])
@@ -544,7 +544,6 @@ def qcrit_command(args) -> int:
         float_rows = [[n, h, f"{level[h][n]:.3f}", f"{m:.3f}", "yes" if floats(m) else "no"]
                       for (n, h), m in zip([(n, h) for n in nets for h in (0, 1)], probed)]
         disturb_rows = [[n, d, h, f"{level[h][n]:.3f}", t] for (n, d, h), t in zip(disturbs, disturbed)]
-        kept = [k.result() for k in kept] if kept else None
     print(f"{cell.name} at {c.name}: critical charge in hold ({dut_.view} netlist), upset and glitch, "
           f"both pulse shapes; the paper's 1 pC is {PAPER_QCRIT * 1e15:g} fC")
     for r in rows:
@@ -553,8 +552,6 @@ def qcrit_command(args) -> int:
     write_report("pairs", cell.name, c.name, pair_rows)
     write_report("floating", cell.name, c.name, float_rows)
     write_report("disturb", cell.name, c.name, disturb_rows)
-    if kept:
-        _write_retention(cell, c, dut_, kept)
     from .datasheet import DATASHEET, write_datasheet
     from .targets import UNMET, write_unmet
     write_unmet()
@@ -563,18 +560,19 @@ def qcrit_command(args) -> int:
     return 0
 
 
-def _write_retention(cell: Cell, c: spice.Corner, dut_: spice.Dut, kept: list):
+def retention_text(cell: Cell, c: spice.Corner, dut_: spice.Dut, kept: list) -> str:
+    """The retention report of a cell at a corner, from retention() of held 0 and 1."""
     def text(t):
         return f">{RETENTION_TSTOP * 1e6:g} us" if math.isinf(t) else f"{t * 1e6:.3g} us"
     worst = min(range(2), key=lambda h: kept[h])
     node = " or ".join(cell.meta["hold_nodes"])
-    line = (f"{cell.name} retention at {c.name} ({c.lib}, {c.vdd:g} V, {c.temp:g} C, {dut_.view} netlist): "
+    return (f"{cell.name} retention at {c.name} ({c.lib}, {c.vdd:g} V, {c.temp:g} C, {dut_.view} netlist): "
             f"{text(kept[worst])} (held {worst}, the worse; held {1 - worst}: {text(kept[1 - worst])}).\n"
             f"Conditions: {node} left floating in hold ({cell.meta['enable']} at its hold level) with "
             f"{cell.meta['data']} at the opposite value; time from the hold edge until "
             f"{cell.meta['output']} crosses VDD/2; simulated {RETENTION_TSTOP * 1e3:g} ms, "
             f"tmax {RETENTION_TMAX * 1e9:g} ns.\n")
-    rep = ROOT / "reports" / f"retention_{cell.name}_{c.name}.txt"
-    replace_file(rep, line)
-    print(line, end="")
-    print(f"wrote {rep.relative_to(ROOT)}")
+
+
+def retention_path(cell_name, corner_name):
+    return ROOT / "reports" / f"retention_{cell_name}_{corner_name}.txt"

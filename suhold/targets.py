@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from . import liberty
 from .cells import Cell, all_cells
-from .kit import ROOT, replace_file
+from .kit import ROOT, lef_area, replace_file
 
 UNMET = ROOT / "reports" / "unmet.md"
 HEADER = ("# Unmet figures\n\n"
@@ -49,14 +49,13 @@ class Target:
 
 
 def target_figures(f: dict) -> dict:
-    """The figures the targets speak of, out of datasheet.lib_figures: CK-Q (ps, at the
+    """The figures the targets speak of, out of liberty.point_figures: CK-Q (ps, at the
     datasheet point, extracted netlist) and area (um2)."""
     return {"area": f["area"], "ckq_rise": f["G_rise"], "ckq_fall": f["G_fall"]}
 
 
 def evaluate(cell: Cell, figures: dict) -> list:
     """Each target of the cell against the measured figures."""
-    from .char import lef_area
     t = cell.meta.get("targets", {})
     ref = cell.meta.get("reference")
     out = []
@@ -72,11 +71,9 @@ def evaluate(cell: Cell, figures: dict) -> list:
 
 
 def library_targets() -> list:
-    from .char import lib_path
-    from .datasheet import lib_figures
-    typ = liberty.read(lib_path("typ"))
+    typ = liberty.read(liberty.lib_path("typ"))
     return [tg for cell in all_cells()
-            for tg in evaluate(cell, target_figures(lib_figures(typ, cell.name, cell.meta)))]
+            for tg in evaluate(cell, target_figures(liberty.point_figures(typ, cell.name, cell.meta)))]
 
 
 STRIKE_CORNERS = ("typ", "slow")

@@ -1,11 +1,22 @@
-"""Damage for tests: copies of a cell's layout with one thing changed."""
+"""Damage for tests: copies of a cell's layout with one thing changed; and each cell's
+extracted netlist, once per test process."""
 from pathlib import Path
 
 import klayout.db as db
 
-from suhold import lvs
-from suhold.cells import get_cell
+from suhold import lvs, spice
+from suhold.cells import get_cell, get_cell_or_reference
 from suhold.layout import KIT_LAYERS, read_cell
+
+_EXTRACTED = {}
+
+
+def extracted(name) -> spice.Dut:
+    """A cell's (or a kit reference cell's) Magic-extracted netlist, drawn and extracted once
+    in this process (workers get the netlist, not the job of drawing it)."""
+    if name not in _EXTRACTED:
+        _EXTRACTED[name] = spice.dut(get_cell_or_reference(name), "pex")
+    return _EXTRACTED[name]
 
 
 def load(gds: Path, cell: str):

@@ -5,7 +5,12 @@ and the kit's models.
 
 By design it differs in how it gets there: the pulse is a PWL table sampled from
 i(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)), levels are read with ngspice's meas, and the
-verdicts are computed here."""
+verdicts are computed here.
+
+A strike run leaves its step to ngspice's error control, tightened (STRIKE_OPTIONS), under a
+20 ps ceiling (the pulse's PWL corners are breakpoints, so its rise is resolved anyway): on
+su_sehlat_1's GN struck down, held 1, slow (24.7 fC), it gives the same verdicts as fixed 1 ps
+steps at 0.95, 0.98, 0.99, 1.00, 1.01, 1.02 and 1.05 times the figure, in a quarter of the time."""
 import math
 import os
 import re
@@ -21,6 +26,8 @@ T_HIT = 2.5e-9           # the disturbance starts
 WINDOW = 10e-9           # the issue's window (suhold states 10 ns)
 RAMP = 50e-12
 PULSE_POINTS = 400
+STRIKE_OPTIONS = "reltol=1e-5 trtol=1"
+STRIKE_TMAX = 20e-12
 
 
 def pulse_table(q, tr, tf):
@@ -39,17 +46,22 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.7e} {v:.7e}" for t, v in points) + ")"
 
 
-def _deck(dut_, corner, held, extra, t_end, tmax, measures, keep_data=False):
+def deck_head(title, dut_, corner, options=""):
+    """The first lines of a test bench's deck: the kit's models at the corner and the DUT."""
+    return f"""* {title}
+.lib cornerMOSlv.lib {corner.lib}
+.temp {corner.temp}
+.option method=gear {options}
+{dut_.text}"""
+
+
+def _deck(dut_, corner, held, extra, t_end, tmax, measures, keep_data=False, options=""):
     meta = dut_.cell.meta
     en, d, q = meta["enable"], meta["data"], meta["output"]
     hold = meta["hold"][en]
     lvl = lambda bit: corner.vdd * bit
     control = "\n".join(f"meas tran {name} {what}" for name, what in measures)
-    return f"""* tests/strike_deck.py: {dut_.cell.name} held {held}
-.lib cornerMOSlv.lib {corner.lib}
-.temp {corner.temp}
-.option method=gear
-{dut_.text}
+    return f"""{deck_head(f"tests/strike_deck.py: {dut_.cell.name} held {held}", dut_, corner, options)}
 VDDsrc VDD 0 {corner.vdd}
 VSSsrc VSS 0 0
 Venable {en} 0 {_pwl([(0, lvl(1 - hold)), (T_HOLD_EDGE, lvl(1 - hold)), (T_HOLD_EDGE + RAMP, lvl(hold))])}
@@ -123,8 +135,9 @@ def strike(dut_, corner, held, hits, q, tr, tf, run_dir, keep_data=False):
         lines.append(f"Istrike{k} {ends} {pwl}")
     t_end = T_HIT + WINDOW
     storage = meta["storage_nodes"]
-    found = run_deck(_deck(dut_, corner, held, "\n".join(lines), t_end, 1e-12,
-                           _levels(corner, held, meta["output"].lower(), storage, t_end), keep_data), run_dir)
+    found = run_deck(_deck(dut_, corner, held, "\n".join(lines), t_end, STRIKE_TMAX,
+                           _levels(corner, held, meta["output"].lower(), storage, t_end), keep_data,
+                           STRIKE_OPTIONS), run_dir)
     return verdict(found, corner, held, storage, run_dir)
 
 

@@ -28,7 +28,7 @@ def test_check_command_passes_every_step(cell):
     print(proc.stdout, proc.stderr)
     assert proc.returncode == 0
     steps = [l for l in proc.stdout.splitlines() if l.startswith("PASS")]
-    assert len(steps) == 11 and not [l for l in proc.stdout.splitlines() if l.startswith("FAIL")]
+    assert len(steps) == 9 + len(spice.CORNERS) and not [l for l in proc.stdout.splitlines() if l.startswith("FAIL")]
 
 
 def test_check_unknown_cell_is_one_error_line():

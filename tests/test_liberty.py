@@ -1,90 +1,156 @@
-"""The committed Liberty files against a fresh characterisation, one arc against an independent
-bench, a damaged copy caught by the same comparison, the reader on the kit's Liberty, and the
-char command's errors."""
+"""The committed Liberty files against a fresh characterisation at every corner (the
+regeneration gate, 1 % or 0.5 ps), its cost against the budget and the committed report, the
+gates just past their limits, the fine reference the tests keep for two tables, the tools
+that read the files, the reader on the kit's Liberty, and the char command's errors."""
+import csv
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from suhold import char, liberty, spice
-from suhold.cells import all_cells, get_cell
+from suhold import bench, char, liberty, spice
 from suhold.kit import BUILD, ROOT
 
-CELL = "su_dynlat_1"
+CORNERS = list(spice.CORNERS)
 FRESH = BUILD / "test_char"
+FINE = ROOT / "tests" / "cases" / "fine_reference.tsv"
 
 
 @pytest.fixture(scope="session")
 def fresh():
-    """Both corners characterised once per session into build/test_char, not over views/lib."""
-    return {c: liberty.read(char.run_char(c, lib_dir=FRESH, tag="char-test", with_reference=False))
-            for c in ("typ", "slow")}
+    """Every corner characterised once per session into build/test_char, not over views/lib:
+    {corner: (Liberty, {cell: Cost})}."""
+    out = {}
+    for c in CORNERS:
+        path, data = char.run_char(c, lib_dir=FRESH, tag="char-test", with_reference=False)
+        out[c] = (liberty.read(path), {d["name"]: d["cost"] for d in data})
+    return out
 
 
 def committed(corner):
-    return liberty.read(char.lib_path(corner))
+    return liberty.read(liberty.lib_path(corner))
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+def count_tables(lib):
+    """Tables per kind of every cell: {(cell, group kind): n}."""
+    found = {}
+
+    def walk(g, cell):
+        for sub in g.groups:
+            if sub.get("values") is not None:
+                found[(cell, sub.kind)] = found.get((cell, sub.kind), 0) + 1
+            walk(sub, cell)
+    for c in lib.all("cell"):
+        walk(c, c.name)
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_matches_a_fresh_run(fresh, corner):
     lib = committed(corner)
-    times = [k for k, (kind, _) in liberty.figures(lib).items() if kind == "time"]
-    # every cell: 8 delay and transition tables, 4 constraint tables
-    assert len(times) == len(lib.all("cell")) * (8 * len(char.SLEWS) * len(char.LOADS) + 4 * len(char.CON_SLEWS) ** 2)
-    assert liberty.compare(lib, fresh[corner]) == []
+    # every latch: 4 delay and 4 transition tables, 4 constraint tables, a pulse-width table,
+    # 4 output energy tables and 2 x 2 x 2 input energy tables
+    for cell in lib.all("cell"):
+        n = {k: v for (c, k), v in count_tables(lib).items() if c == cell.name}
+        assert n == {"cell_rise": 2, "cell_fall": 2, "rise_transition": 2, "fall_transition": 2,
+                     "rise_constraint": 3, "fall_constraint": 2, "rise_power": 6, "fall_power": 6}, n
+        assert len(cell.all("leakage_power")) == len(bench.LEAK_STATES)
+    assert liberty.compare(lib, fresh[corner][0]) == []
 
 
-def gate_q(lib, kind, cell=CELL):
-    return [t for t in lib.one("cell", cell).one("pin", "Q").all("timing")
-            if t.get("related_pin") == "GATE"][0].one(kind).table()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cost_is_within_budget_and_as_reported(fresh, corner):
+    """At most 150 ngspice processes per cell and corner; reports/char_cost.md states the
+    counts a run gives (processes and analyses are deterministic, the wall time is not)."""
+    reported = char.read_cost()
+    for cell, cost in fresh[corner][1].items():
+        assert cost.processes <= bench.MAX_PROCESSES
+        assert (reported[(cell, corner)].processes, reported[(cell, corner)].runs) == (cost.processes, cost.runs)
 
 
-def test_damaged_liberty_is_caught(fresh):
-    """A copy with GATE->Q cell_rise at the middle point halved, written as text and read back."""
-    text = char.lib_path("typ").read_text()
-    i1, i2, v = gate_q(committed("typ"), "cell_rise")
-    value = f"{v[1, 1]:.6g}"
-    start = text.index("cell_rise", text.index('related_pin : "GATE"'))
-    at = text.index(value, start)
-    damaged = FRESH / "damaged_typ.lib"
-    damaged.write_text(text[:at] + f"{v[1, 1] / 2:.6g}" + text[at + len(value):])
-    bad = liberty.compare(liberty.read(damaged), fresh["typ"])
-    assert len(bad) == 1 and "related_pin=GATE" in bad[0] and "cell_rise" in bad[0], bad
+def _table_text_edit(text, cell, related, kind, factor=None, delta=None):
+    """The Liberty text with the first value of a table of the output's arc from `related`
+    changed by a factor or by delta (ns); returns (text, old value, new value)."""
+    start = text.index(f"cell ({cell})")
+    start = text.index(f'related_pin : "{related}"', start)
+    start = text.index(f"{kind} (", start)
+    m = re.compile(r'"([-0-9.e]+),').search(text, text.index("values", start))
+    old = float(m.group(1))
+    new = old * factor if factor else old + delta
+    return text[:m.start(1)] + f"{new:.7g}" + text[m.end(1):], old, new
 
 
-@pytest.mark.parametrize("cell", [c.name for c in all_cells()])
-def test_gate_to_q_rise_matches_an_independent_bench(tmp_path, cell):
-    """GATE->Q cell_rise at (0.0966 ns, 0.01 pF) from ngspice's own PULSE sources and .meas:
-    GATE closes with D = 0, D rises in hold, GATE opens."""
-    _, _, v = gate_q(committed("typ"), "cell_rise", cell)
-    i1, i2 = list(char.SLEWS), list(char.LOADS)
-    table = v[i1.index(0.0966), i2.index(0.01)]
-    c = spice.corner("typ")
-    dut = spice.dut(get_cell(cell), "pex")
-    edge = 0.0966 / 0.6                           # ns, 0-100 % of a 20-80 % slew of 96.6 ps
-    deck = f"""* independent GATE->Q bench
-.lib cornerMOSlv.lib {c.lib}
-.temp {c.temp}
-.option method=gear
-{dut.text}
-vvdd VDD 0 {c.vdd}
-vvss VSS 0 0
-vg GATE 0 PULSE({c.vdd} 0 1n {edge}n {edge}n 2n 20n)
-vd D 0 PULSE(0 {c.vdd} 2n {edge}n {edge}n 20n 40n)
-cq Q 0 10f
-{dut.instance()}
-.control
-set num_threads=1
-tran 1p 5n 0 1p
-meas tran ckq trig v(GATE) val={c.vdd / 2} rise=1 targ v(Q) val={c.vdd / 2} rise=1
-print ckq
-.endc
-.end
-"""
-    out = spice.run_ngspice(deck, tmp_path / "bench")
-    ckq = float(re.search(r"^ckq\s*=\s*(\S+)", out, re.M).group(1)) * 1e9
-    assert abs(ckq - table) <= max(0.05 * table, 0.002), (ckq, table)
+@pytest.mark.parametrize("how, change, caught", [
+    ("factor", 1.011, True), ("factor", 0.989, True), ("factor", 1.009, False), ("factor", 0.991, False),
+    ("delta", 0.0006, True), ("delta", -0.0006, True), ("delta", 0.0004, False), ("delta", -0.0004, False)])
+def test_regeneration_gate_just_past_its_limits(tmp_path, how, change, caught):
+    """1 % or 0.5 ps, the larger: a copy of the committed typ Liberty with one delay changed
+    by 1.1 % (a delay above 50 ps, where 1 % is the larger) or by 0.6 ps (one below 50 ps,
+    where 0.5 ps is) fails against the committed file; by 0.9 % or 0.4 ps it passes."""
+    text = liberty.lib_path("typ").read_text()
+    if how == "factor":
+        edited, old, _ = _table_text_edit(text, "su_sehlat_1", "GATE", "cell_rise", factor=change)
+        assert old > 0.05
+    else:
+        edited, old, _ = _table_text_edit(text, "su_dynlat_1", "D", "rise_transition", delta=change)
+        assert old < 0.05
+    bad = liberty.compare(liberty.parse(edited), committed("typ"))
+    assert len(bad) == (1 if caught else 0), bad
+
+
+@pytest.mark.parametrize("kind, table, measured, ok", [
+    ("time", 0.3, 0.3 * 1.055, False), ("time", 0.3, 0.3 / 1.055, False),
+    ("time", 0.3, 0.3 * 1.045, True), ("time", 0.3, 0.3 / 1.045, True),
+    ("time", 0.02, 0.0224, False), ("time", 0.02, 0.0176, False),
+    ("time", 0.02, 0.0216, True), ("time", 0.02, 0.0184, True),
+    ("power", 0.003, 0.0036, False), ("power", 0.003, 0.0024, False),
+    ("power", 0.003, 0.0034, True), ("power", 0.003, 0.0026, True),
+    ("cap", 0.003, 0.003 * 1.055, False), ("cap", 0.003, 0.003 * 1.045, True)])
+def test_resimulation_gate_just_past_its_limits(kind, table, measured, ok):
+    """5 % or 2 ps (energy: 0.5 fJ), the larger: 5.5 % and 2.4 ps (0.6 fJ) fail, 4.5 % and
+    1.6 ps (0.4 fJ) pass, on either side."""
+    assert liberty.resimulated(table, measured, kind) == ok
+
+
+def _fine_rows():
+    return list(csv.DictReader(FINE.open(), delimiter="\t"))
+
+
+def test_liberty_is_within_the_gate_of_the_fine_reference():
+    """Every figure of the kept tables (su_sehlat_1, typ: GATE->Q cell_rise and
+    rise_transition, setup of D rising) within 1 % or 0.5 ps of the fine reference run
+    (tests/fine_reference.py)."""
+    cell = committed("typ").one("cell", "su_sehlat_1")
+    tables = {"GATE_Q_cell_rise": liberty.timing_group(cell, "Q", "GATE").one("cell_rise").table()[2],
+              "GATE_Q_rise_transition": liberty.timing_group(cell, "Q", "GATE").one("rise_transition").table()[2],
+              "D_setup_rise_constraint": liberty.timing_group(cell, "D", "GATE", "setup_falling")
+              .one("rise_constraint").table()[2]}
+    rows = _fine_rows()
+    assert {r["table"] for r in rows} == set(tables)
+    assert len(rows) == 2 * len(bench.SLEWS) * len(bench.LOADS) + len(bench.CON_SLEWS) ** 2
+    bad = [(r, float(tables[r["table"]][int(r["i"]), int(r["j"])])) for r in rows
+           if not liberty.regenerated(float(tables[r["table"]][int(r["i"]), int(r["j"])]), float(r["value_ns"]), "time")]
+    assert not bad, bad
+
+
+def test_tools_read_every_liberty_without_warning(tmp_path):
+    """OpenSTA, Yosys (read_liberty -lib) and OpenROAD read all three files; none warns."""
+    libs = [liberty.lib_path(c) for c in CORNERS]
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {p}\n" for p in libs) + "exit\n")
+    runs = {"sta": ["sta", "-no_init", "-exit", str(tcl)],
+            "openroad": ["openroad", "-no_init", "-exit", str(tcl)],
+            "yosys": ["yosys", "-p", "; ".join(f"read_liberty -lib {p}" for p in libs)]}
+    for tool, cmd in runs.items():
+        assert shutil.which(cmd[0]), f"{cmd[0]} is not on PATH"
+        p = subprocess.run(cmd, cwd=tmp_path, text=True, capture_output=True)
+        out = p.stdout + p.stderr
+        assert p.returncode == 0, (tool, out[-2000:])
+        assert not re.search(r"warning|error", out, re.I), (tool, [l for l in out.splitlines()
+                                                                    if re.search(r"warning|error", l, re.I)])
+        assert all(str(p) in out for p in libs) or tool != "yosys", out[-2000:]
 
 
 def test_reader_on_the_kit_liberty():
@@ -93,13 +159,13 @@ def test_reader_on_the_kit_liberty():
     lib = kit_lib(spice.corner("typ"))
     cell = lib.one("cell", "sg13g2_dlhq_1")
     assert float(cell.get("area")) == pytest.approx(30.8448)
-    t = [t for t in cell.one("pin", "Q").all("timing") if t.get("related_pin") == "GATE"][0]
-    assert liberty.interpolate(t.one("cell_rise").table(), 0.0966, 0.01) * 1e3 == pytest.approx(211, abs=0.5)
-    assert liberty.interpolate(t.one("cell_fall").table(), 0.0966, 0.01) * 1e3 == pytest.approx(218, abs=0.5)
+    t = liberty.timing_group(cell, "Q", "GATE")
+    assert liberty.value_at(t.one("cell_rise"), 0.0966, 0.01) * 1e3 == pytest.approx(211, abs=0.5)
+    assert liberty.value_at(t.one("cell_fall"), 0.0966, 0.01) * 1e3 == pytest.approx(218, abs=0.5)
 
 
 @pytest.mark.parametrize("args, message", [
-    (["--corner", "fast"], "unknown corner 'fast'"),
+    (["--corner", "nocorner"], "unknown corner 'nocorner'"),
     (["--corner", "typ", "--cells", "no_such_cell"], "unknown cell 'no_such_cell'"),
 ])
 def test_char_bad_input_is_one_error_line(args, message):

@@ -17,6 +17,7 @@ import klayout.db as db
 import pytest
 
 import strike_deck
+from helpers import extracted as dut
 from suhold import datasheet, lvs, spice
 from suhold.cells import all_cells, get_cell_or_reference, references
 from suhold.kit import ROOT
@@ -26,14 +27,6 @@ CASES = [(n, c) for n in NAMES for c in ("typ", "slow")]
 QMAX = 2000e-15
 PROBE_CURRENT, PROBE_TIME = 10e-9, 1e-6
 WORKERS = os.cpu_count() or 2
-_DUTS = {}
-
-
-def dut(name):
-    """Extracted once, in this process (the workers get the netlist, not the job of drawing it)."""
-    if name not in _DUTS:
-        _DUTS[name] = spice.dut(get_cell_or_reference(name), "pex")
-    return _DUTS[name]
 
 
 def rows(kind, name, corner):

@@ -57,3 +57,9 @@ def test_hold_upset_not_yet_measured_is_unmet():
 
 def test_committed_unmet_list_is_current():
     assert targets.UNMET.read_text() == targets.unmet_text(targets.all_targets())
+
+
+def test_committed_datasheet_is_current():
+    """reports/datasheet.md is what the committed views and reports give now."""
+    from suhold import datasheet
+    assert datasheet.DATASHEET.read_text() == datasheet.datasheet_text()

@@ -1,0 +1,357 @@
+"""The tests' own characterisation bench: ngspice decks written here with .meas, apart from
+suhold.char, so that every Liberty entry type is checked by a second bench. It shares with
+suhold only the extracted netlist (spice.dut), the cell's roles (cell.toml), the kit's models,
+the Liberty reader and the re-simulation gate. Its numerics differ from char's on purpose:
+inputs are B sources of time (sums of clipped ramps, no breakpoints; char: PWL sources),
+reltol 1e-6 with ngspice's default trtol (char: 1e-5 and 1) and a 20 ps ceiling, crossings and
+integrals by .meas (char: numpy), its own event order and windows.
+
+What each entry is checked against, at one index point of its table (the one where its rise
+and fall tables differ most, so that rise read for fall shows):
+- cell_rise/fall, rise/fall_transition: the arc the timing group describes (related pin,
+  timing_type's edge, timing_sense), from .meas trig/targ;
+- setup/hold rise/fall constraints: the latch ends right with the data edge the margin
+  (5 % or 2 ps) earlier than the table says, and wrong with it the margin later (hold: the
+  other way round);
+- min_pulse_width: a high pulse the margin wider than the table writes both values, one the
+  margin narrower fails to write one of them;
+- pin capacitance, input and arc energies: one run through bench.INPUT_SEQUENCE (every input
+  edge in every state), charges and energies by .meas integ. The event orders are bench.py's
+  (the measurement conditions the datasheet states: nodes that settle slowly make a figure
+  depend on what came before), the runs are this bench's own;
+- leakage: .op in each `when` state, the nodes a cell leaves floating in hold clamped at the
+  level the transparent state wrote (the definition the datasheet states)."""
+import hashlib
+
+import numpy as np
+
+from strike_deck import deck_head, run_deck
+from suhold import bench, liberty, spice
+
+TMAX = 20e-12
+OPTIONS = "reltol=1e-6"
+SETTLE = 3.0          # ns after the last edge of a constraint or pulse trial
+_RESULTS = {}         # deck text -> measured values (a deck is simulated once per session)
+
+
+def ramp(slew):
+    return slew / 0.6
+
+
+def source(name, node, level, edges, vdd):
+    """A B source (and the 0 V source v<name> that measures its current) from a first level
+    and [(50 % time ns, ramp ns, new level)]: ramps add up, so that a pulse narrower than its
+    ramps is a triangle."""
+    expr = f"{level * vdd:.6g}"
+    for (t, r, new), old in zip(edges, [level] + [e[2] for e in edges]):
+        expr += f" + {(new - old) * vdd:.6g}*min(max((time-{t - r / 2:.6g}e-9)/{r:.6g}e-9,0),1)"
+    return f"b{name} {node}_src 0 V={expr}\nv{name} {node} {node}_src 0"
+
+
+def deck(dut, corner, sources, control, load_pf=0.01, extra=""):
+    out = dut.cell.meta["output"]
+    return f"""{deck_head(f"tests/liberty_bench.py: {dut.cell.name} at {corner.name}", dut, corner, OPTIONS)}
+vvdd VDD 0 {corner.vdd}
+vvss VSS 0 0
+{sources}
+cload {out} 0 {load_pf:.6g}p
+{extra}
+{dut.instance("x1")}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def run(text) -> dict:
+    """The deck's printed values {name: float}; a deck already run gives its old values."""
+    if text not in _RESULTS:
+        _RESULTS[text] = run_deck(text, spice.runs_dir("test_liberty_bench", hashlib.sha1(text.encode()).hexdigest()[:16]))
+    return _RESULTS[text]
+
+
+# ---- sequence runs: delays, transitions, input charges, energies --------------------------
+
+def latch_events(sequence):
+    """[(pin, edge, (D, G, Q) before, Q edge or '')] of a sequence from D = 0, enable open."""
+    state, out = (0, 1, 0), []
+    for pin, new in sequence:
+        dv, gv, qv = state
+        dv, gv = (new, gv) if pin == "D" else (dv, new)
+        q_new = dv if gv else qv
+        out.append((pin, "rise" if new else "fall", state, "" if q_new == qv else ("rise" if q_new else "fall")))
+        state = (dv, gv, q_new)
+    return out
+
+
+def sequence_run(dut, corner, roles, sequence, slew, load):
+    """One run through a sequence of (pin, new level), an event a period; per event k:
+    {k: {'charge': pC the pin draws, 'energy': pJ, 'delay', 'transition': ns or None}}.
+    Energy: VDD's over the event's window, less the static power at its end over the window,
+    less load x VDD^2 when Q rises. Delay and transition of the Q edge the latch makes."""
+    vdd, h = corner.vdd, corner.vdd / 2
+    d, g, q = roles["data"], roles["enable"], roles["output"]
+    names = {"D": d, "G": g}
+    r = ramp(slew)
+    p = 2 * r + 5 + 25 * load
+    edges = {"D": [], "G": []}
+    for k, (pin, new) in enumerate(sequence):
+        edges[pin].append(((k + 1) * p, r, new))
+    sources = source("d", d, 0, edges["D"], vdd) + "\n" + source("g", g, 1, edges["G"], vdd)
+    meas = []
+    events = latch_events(sequence)
+    for k, (pin, edge, _, q_edge) in enumerate(events):
+        t0, t1 = (k + 1) * p - r / 2 - 0.05, (k + 2) * p - r / 2 - 0.05
+        src = "vd" if pin == "D" else "vg"
+        meas += [f"meas tran c{k} integ i({src}) from={t0}n to={t1}n",
+                 f"meas tran e{k} integ i(vvdd) from={t0}n to={t1}n",
+                 f"meas tran s{k} find i(vvdd) at={t1}n"]
+        if q_edge:
+            lo, hi = (0.2, 0.8) if q_edge == "rise" else (0.8, 0.2)
+            meas += [f"meas tran d{k} trig v({names[pin]}) val={h} {edge}=1 td={t0}n "
+                     f"targ v({q}) val={h} {q_edge}=1 td={t0}n",
+                     f"meas tran t{k} trig v({q}) val={lo * vdd} {q_edge}=1 td={t0}n "
+                     f"targ v({q}) val={hi * vdd} {q_edge}=1 td={t0}n"]
+    t_end = (len(sequence) + 1) * p
+    got = run(deck(dut, corner, sources, f"tran {TMAX} {t_end + 0.1}n 0 {TMAX}\n" + "\n".join(meas), load))
+    out = {}
+    for k, (_, _, _, q_edge) in enumerate(events):
+        t0, t1 = (k + 1) * p - r / 2 - 0.05, (k + 2) * p - r / 2 - 0.05
+        ev = {"charge": None, "energy": None, "delay": None, "transition": None}
+        if all(f"{x}{k}" in got for x in "ces"):
+            energy = -vdd * got[f"e{k}"] + vdd * got[f"s{k}"] * (t1 - t0) * 1e-9
+            ev.update(charge=abs(got[f"c{k}"]) * 1e12,
+                      energy=(energy - (load * 1e-12 * vdd ** 2 if q_edge == "rise" else 0)) * 1e12)
+        if q_edge and f"d{k}" in got and f"t{k}" in got:
+            ev.update(delay=got[f"d{k}"] * 1e9, transition=got[f"t{k}"] * 1e9)
+        out[k] = ev
+    return events, out
+
+
+def arc(dut, corner, roles, timing, slew, load):
+    """{(output edge, 'delay' | 'transition' | 'energy'): ns, pJ or None} of the arc a timing
+    group describes:
+    in a run through bench.ARC_SEQUENCE, the first edge of the related pin that its
+    timing_type (rising_edge, falling_edge, or combinational with its timing_sense) names and
+    that makes the latch's Q take that output edge; None where there is none."""
+    pin = "D" if timing.get("related_pin") == roles["data"] else "G"
+    ttype, sense = timing.get("timing_type"), timing.get("timing_sense")
+    events, got = sequence_run(dut, corner, roles, bench.ARC_SEQUENCE, slew, load)
+    out = {}
+    for q_edge in ("rise", "fall"):
+        if ttype == "combinational":
+            rel = q_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[q_edge]
+        else:
+            rel = {"rising_edge": "rise", "falling_edge": "fall"}.get(ttype)
+        k = next((k for k, e in enumerate(events) if e[0] == pin and e[1] == rel and e[3] == q_edge), None)
+        for what in ("delay", "transition", "energy"):
+            out[(q_edge, what)] = got[k][what] if k is not None else None
+    return out
+
+
+# ---- constraints and pulse width -----------------------------------------------------------
+
+def _verdict(got, corner, want, storage):
+    """Q within 10 % of want's rail and the storage node within 10 % of a rail, at the end."""
+    vdd = corner.vdd
+    if "q_end" not in got or "s_end" not in got:
+        return None
+    s = got["s_end"]
+    return abs(got["q_end"] - want * vdd) < 0.1 * vdd and min(s, vdd - s) < 0.1 * vdd
+
+
+def _end_meas(q, storage, t_end):
+    return f"tran {TMAX} {t_end + 0.1}n 0 {TMAX}\nmeas tran q_end FIND v({q}) AT={t_end}n\n" \
+           f"meas tran s_end FIND v(x1.{storage.lower()}) AT={t_end}n"
+
+
+def constraint_ends_right(dut, corner, roles, timing, edge, value, d_slew, g_slew):
+    """A trial of a setup/hold group: the data pin goes to the constraint's edge (`edge`:
+    'rise' new 1, 'fall' new 0) `value` ns before (setup) or after (hold) the enable's edge
+    of the timing_type; True if the latch ends as the constraint wants (setup: the new value,
+    hold: the old one), None if the run gave no verdict."""
+    vdd = corner.vdd
+    d, g, q = roles["data"], roles["enable"], roles["output"]
+    kind, rel = timing.get("timing_type").split("_")
+    new = 1 if edge == "rise" else 0
+    rd, rg = ramp(d_slew), ramp(g_slew)
+    u = -value if kind == "setup" else value
+    if rel == "falling":
+        tg = 0.5 + max(rg / 2, rd / 2 - u)
+        g_edges = [(tg, rg, 0)]
+    else:   # the enable opens at tg, after closing first
+        tg = 0.5 + rg + 0.5 + max(rg / 2, rd / 2 - u)
+        g_edges = [(0.5 + rg / 2, rg, 0), (tg, rg, 1)]
+    sources = source("g", g, 1, g_edges, vdd) + "\n" + source("d", d, 1 - new, [(tg + u, rd, new)], vdd)
+    t_end = tg + max(u, 0) + rd / 2 + rg / 2 + SETTLE
+    got = run(deck(dut, corner, sources, _end_meas(q, roles["storage_node"], t_end)))
+    return _verdict(got, corner, new if kind == "setup" else 1 - new, roles["storage_node"])
+
+
+def pulse_writes(dut, corner, roles, width, g_slew, new, point_slew):
+    """The latch holds !new, the data pin goes to new, the enable opens for `width` ns (50 %
+    to 50 %) and closes: True if it ends holding new."""
+    vdd = corner.vdd
+    d, g, q = roles["data"], roles["enable"], roles["output"]
+    rg, rd = ramp(g_slew), ramp(point_slew)
+    t_close = 0.5 + rg / 2
+    t_data = t_close + rg / 2 + 0.5 + rd / 2
+    t_open = t_data + rd / 2 + 0.5 + rg / 2
+    sources = (source("g", g, 1, [(t_close, rg, 0), (t_open, rg, 1), (t_open + width, rg, 0)], vdd) + "\n"
+               + source("d", d, 1 - new, [(t_data, rd, new)], vdd))
+    t_end = t_open + width + rg / 2 + SETTLE
+    got = run(deck(dut, corner, sources, _end_meas(q, roles["storage_node"], t_end)))
+    return _verdict(got, corner, new, roles["storage_node"])
+
+
+def input_events(dut, corner, roles, slew, load):
+    """A run through bench.INPUT_SEQUENCE: {(pin, edge, (D, G, Q) before): (charge pC, energy pJ,
+    Q edge or '')} for the first event of each kind."""
+    events, got = sequence_run(dut, corner, roles, bench.INPUT_SEQUENCE, slew, load)
+    out = {}
+    for k, (pin, edge, state, q_edge) in enumerate(events):
+        if (pin, edge, state) not in out:
+            ev = got[k]
+            out[(pin, edge, state)] = None if ev["charge"] is None else (ev["charge"], ev["energy"], q_edge)
+    return out
+
+
+# ---- leakage ---------------------------------------------------------------------------------
+
+def leakage(dut, corner, roles, state):
+    """pW in a state (D, G, Q); in hold, the nodes the cell leaves floating are clamped at the
+    level the transparent state with the same Q gives them (else a .nodeset holds Q and the
+    storage node there)."""
+    vdd = corner.vdd
+    d, g, q = roles["data"], roles["enable"], roles["output"]
+    dv, gv, qv = state
+    floating = roles.get("hold_nodes") or []
+    watched = floating or [roles["storage_node"]]
+
+    def op(dv, gv, extra, probes):
+        sources = f"vd {d} 0 {dv * vdd}\nvg {g} 0 {gv * vdd}"
+        return run(deck(dut, corner, sources, "op\n" + "\n".join(f"let {n} = {p}\nprint {n}" for n, p in probes),
+                        extra=extra))
+    levels = op(qv, 1, "", [(f"lv{k}", f"v(x1.{n.lower()})") for k, n in enumerate(watched)])
+    extra = ""
+    probes = [("ivdd", "i(vvdd)"), ("vq", f"v({q})")]
+    if gv == 0 and floating:
+        extra = "\n".join(f"vclamp{k} x1.{n.lower()} 0 {levels[f'lv{k}']}" for k, n in enumerate(floating))
+        probes += [(f"ic{k}", f"i(vclamp{k})") for k in range(len(floating))]
+    elif gv == 0:
+        extra = f".nodeset v({q})={qv * vdd} v(x1.{watched[0].lower()})={levels['lv0']}"
+    got = op(dv, gv, extra, probes)
+    assert abs(got["vq"] - qv * vdd) < 0.1 * vdd, f"{dut.cell.name}: state {state} does not hold"
+    power = -vdd * got["ivdd"]
+    if gv == 0 and floating:
+        power -= sum(levels[f"lv{k}"] * got[f"ic{k}"] for k in range(len(floating)))
+    return power * 1e12
+
+
+# ---- retention -------------------------------------------------------------------------------
+
+def retention_levels(dut, corner, roles, held, times_us) -> list:
+    """Q (V) at each time (us) after the hold edge: written `held` while open, the enable
+    closes at 1 ns, the data pin goes to the other value at 1.5 ns, nothing else happens."""
+    vdd = corner.vdd
+    d, g, q = roles["data"], roles["enable"], roles["output"]
+    sources = source("g", g, 1, [(1.0, 0.05, 0)], vdd) + "\n" + source("d", d, held, [(1.5, 0.05, 1 - held)], vdd)
+    t_end = max(times_us) * 1e3 + 1.0
+    tmax = min(200.0, 0.01 * min(times_us) * 1e3)          # ns: 1 % of the earliest time asked
+    control = f"tran {tmax:g}n {t_end + 10}n 0 {tmax:g}n\n" + "\n".join(
+        f"meas tran q{k} FIND v({q}) AT={1.0 + t * 1e3}n" for k, t in enumerate(times_us))
+    got = run(deck(dut, corner, sources, control))
+    return [got.get(f"q{k}") for k in range(len(times_us))]
+
+
+# ---- the comparison ------------------------------------------------------------------------
+
+def most_different(a, b):
+    """The index of the point where two tables of the same axes differ most, relatively."""
+    a, b = np.asarray(a), np.asarray(b)
+    rel = np.abs(a - b) / np.maximum(np.maximum(np.abs(a), np.abs(b)), 1e-6)
+    return np.unravel_index(int(np.argmax(rel)), rel.shape)
+
+
+def _margin(value):
+    return max(0.05 * abs(value), 0.002)
+
+
+def check_cell(lib_cell, dut, corner, roles, point_slew, point_load) -> list:
+    """Every entry type of one cell's Liberty group against this bench: the problems found,
+    one line each (empty: all agree)."""
+    bad = []
+    q, d, g = roles["output"], roles["data"], roles["enable"]
+
+    def compare(what, table, measured, kind):
+        if measured is None or not liberty.resimulated(table, measured, kind):
+            bad.append(f"{what}: table {table:.6g}, bench {measured}")
+
+    # arcs
+    for t in lib_cell.one("pin", q).all("timing"):
+        name = f"{q} from {t.get('related_pin')} {t.get('timing_type')} {t.get('timing_sense')}"
+        for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+            i1, i2, va = t.one(a).table()
+            _, _, vb = t.one(b).table()
+            i, j = most_different(va, vb)
+            got = arc(dut, corner, roles, t, i1[i], i2[j])
+            for kind, vals in ((a, va), (b, vb)):
+                edge = "rise" if "rise" in kind else "fall"
+                what = "delay" if kind.startswith("cell") else "transition"
+                compare(f"{name} {kind} at ({i1[i]:g}, {i2[j]:g})", vals[i, j], got[(edge, what)], "time")
+    # setup and hold
+    for t in lib_cell.one("pin", d).all("timing"):
+        name = f"{d} {t.get('timing_type')} from {t.get('related_pin')}"
+        i1, i2, vr = t.one("rise_constraint").table()
+        _, _, vf = t.one("fall_constraint").table()
+        i, j = most_different(vr, vf)
+        for edge, vals in (("rise", vr), ("fall", vf)):
+            v = float(vals[i, j])
+            runs = {s: constraint_ends_right(dut, corner, roles, t, edge, v + s * _margin(v), i1[i], i2[j])
+                    for s in (1, -1)}
+            if runs != {1: True, -1: False}:
+                bad.append(f"{name} {edge}_constraint at ({i1[i]:g}, {i2[j]:g}): table {v:.6g}, the latch ends "
+                           f"{'right' if runs[1] else 'wrong'} {_margin(v) * 1e3:.3g} ps beyond it and "
+                           f"{'right' if runs[-1] else 'wrong'} as much within it")
+    # minimum pulse width of the enable
+    for t in lib_cell.one("pin", g).all("timing"):
+        i1, _, vals = t.one("rise_constraint").table()
+        i = int(np.argmax(np.abs(np.diff(np.concatenate([[0], vals])))))   # any point would do
+        w = float(vals[i])
+        wide = [pulse_writes(dut, corner, roles, w + _margin(w), i1[i], new, point_slew) for new in (1, 0)]
+        narrow = [pulse_writes(dut, corner, roles, w - _margin(w), i1[i], new, point_slew) for new in (1, 0)]
+        if not (all(wide) and not all(narrow)):
+            bad.append(f"{g} {t.get('timing_type')} at {i1[i]:g}: table {w:.6g}, writes both {all(wide)} "
+                       f"{_margin(w) * 1e3:.3g} ps wider, both {all(narrow)} as much narrower")
+    # input charges, input energies and arc energies at the datasheet point
+    ev = input_events(dut, corner, roles, point_slew, point_load)
+    names = {"D": d, "G": g}
+    for p in ("D", "G"):
+        pin = lib_cell.one("pin", names[p])
+        for edge in ("rise", "fall"):
+            charges = [v[0] for k, v in ev.items() if v and k[0] == p and k[1] == edge]
+            compare(f"{names[p]} {edge}_capacitance", float(pin.get(f"{edge}_capacitance")),
+                    float(np.mean(charges)) / corner.vdd if charges else None, "cap")
+        for grp in pin.all("internal_power"):
+            cond = dict((c.lstrip("!"), 0 if c.startswith("!") else 1) for c in grp.get("when").split("&"))
+            for edge in ("rise", "fall"):
+                key = next((k for k in ev if k[0] == p and k[1] == edge and k[2][2] == cond[q]
+                            and k[2][1 if p == "D" else 0] == cond[names["G" if p == "D" else "D"]]), None)
+                got = ev[key][1] if key and ev[key] and not ev[key][2] else None
+                compare(f"{names[p]} internal_power when {grp.get('when')} {edge}_power",
+                        liberty.value_at(grp.one(f"{edge}_power"), point_slew), got, "power")
+    # arc energies, from the run of the arc its timing group describes
+    for grp in lib_cell.one("pin", q).all("internal_power"):
+        t = liberty.timing_group(lib_cell, q, grp.get("related_pin"))
+        got = arc(dut, corner, roles, t, point_slew, point_load)
+        for edge in ("rise", "fall"):
+            compare(f"{q} internal_power from {grp.get('related_pin')} {edge}_power",
+                    liberty.value_at(grp.one(f"{edge}_power"), point_slew, point_load), got[(edge, "energy")], "power")
+    # leakage
+    for grp in lib_cell.all("leakage_power"):
+        cond = dict((c.lstrip("!"), 0 if c.startswith("!") else 1) for c in grp.get("when").split("&"))
+        compare(f"leakage when {grp.get('when')}", float(grp.get("value")),
+                leakage(dut, corner, roles, (cond[d], cond[g], cond[q])), "leakage")
+    return bad

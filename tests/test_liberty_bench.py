@@ -1,0 +1,169 @@
+"""Every Liberty entry type of every cell at every corner against the tests' own bench
+(liberty_bench.py), within 5 % or 2 ps (energy 0.5 fJ); and the teeth of that check: a copy
+of the Liberty with one entry doubled or halved, rise read where fall belongs, the related
+edge or the timing_sense swapped, is caught."""
+import copy
+import re
+
+import pytest
+
+import liberty_bench
+from helpers import extracted as dut
+from suhold import bench, liberty, spice, strike
+from suhold.cells import all_cells, get_cell
+
+CASES = [(c.name, corner) for c in all_cells() for corner in spice.CORNERS]
+
+
+def problems(lib, name, corner):
+    return liberty_bench.check_cell(lib.one("cell", name), dut(name), spice.corner(corner), get_cell(name).meta,
+                                    bench.POINT_SLEW, bench.POINT_LOAD)
+
+
+def committed(corner):
+    return liberty.read(liberty.lib_path(corner))
+
+
+@pytest.mark.parametrize("name, corner", CASES)
+def test_every_entry_type_agrees_with_the_bench(name, corner):
+    bad = problems(committed(corner), name, corner)
+    assert not bad, "\n".join(bad)
+
+
+def retention_figures(name, corner):
+    """{held: us or None for '>TSTOP'} and TSTOP (us) from reports/retention_<cell>_<corner>.txt."""
+    text = strike.retention_path(name, corner).read_text()
+    m = re.search(r": (>?[0-9.]+) us \(held ([01]), the worse; held ([01]): (>?[0-9.]+) us\)", text)
+    assert m, text
+    tstop = float(re.search(r"simulated ([0-9.]+) ms", text).group(1)) * 1e3
+    fig = lambda s: None if s.startswith(">") else float(s)
+    return {int(m.group(2)): fig(m.group(1)), int(m.group(3)): fig(m.group(4))}, tstop
+
+
+@pytest.mark.parametrize("name, corner", [(n, c) for n, c in CASES if get_cell(n).meta.get("hold_nodes")])
+def test_retention_agrees_with_the_bench(name, corner):
+    """Q still right at 0.95 x the retention time and wrong at 1.05 x; right at the end of the
+    simulated time where the report says the cell retains past it."""
+    figures, tstop = retention_figures(name, corner)
+    c = spice.corner(corner)
+    for held, t in figures.items():
+        times = [tstop] if t is None else [0.95 * t, 1.05 * t]
+        levels = liberty_bench.retention_levels(dut(name), c, get_cell(name).meta, held, times)
+        right = [v is not None and (v > c.vdd / 2) == bool(held) for v in levels]
+        assert right == ([True] if t is None else [True, False]), (held, t, levels)
+
+
+# ---- teeth: su_dynlat_1 at typ --------------------------------------------------------------
+
+NAME, CORNER = "su_dynlat_1", "typ"
+
+
+def _cell(lib):
+    return lib.one("cell", NAME)
+
+
+def _timing(lib, pin, ttype):
+    return next(t for t in _cell(lib).one("pin", pin).all("timing") if t.get("timing_type") == ttype)
+
+
+def _scale_table(group, factor):
+    """Every value of a table group times factor, in place."""
+    i1, i2, v = group.table()
+    rows = (v * factor).reshape(len(i1), -1) if i2 else [v * factor]
+    group.attrs = [(k, val) for k, val in group.attrs if k != "values"] + [
+        ("values", [", ".join(f"{x:.6g}" for x in r) for r in rows])]
+
+
+def _set_attr(group, key, value):
+    group.attrs = [(k, value if k == key else v) for k, v in group.attrs]
+
+
+def _swap_tables(group, a, b):
+    ga, gb = group.one(a), group.one(b)
+    ga.kind, gb.kind = b, a
+
+
+def _damaged(edit):
+    lib = copy.deepcopy(committed(CORNER))
+    edit(lib)
+    return lib
+
+
+TABLES = {   # entry type -> (pin, timing_type or 'power:<related>' or 'when:<...>', table)
+    "cell_rise": ("Q", "rising_edge", "cell_rise"),
+    "cell_fall": ("Q", "combinational", "cell_fall"),
+    "rise_transition": ("Q", "rising_edge", "rise_transition"),
+    "fall_transition": ("Q", "combinational", "fall_transition"),
+    "setup rise": ("D", "setup_falling", "rise_constraint"),
+    "setup fall": ("D", "setup_falling", "fall_constraint"),
+    "hold rise": ("D", "hold_falling", "rise_constraint"),
+    "hold fall": ("D", "hold_falling", "fall_constraint"),
+    "min_pulse_width": ("GATE", "min_pulse_width", "rise_constraint"),
+}
+
+
+def _table(lib, entry):
+    pin, ttype, table = TABLES[entry]
+    return _timing(lib, pin, ttype).one(table)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("entry", list(TABLES) + ["rise_capacitance", "fall_capacitance", "leakage",
+                                                  "arc rise_power", "input fall_power"])
+def test_an_entry_doubled_or_halved_is_caught(entry, factor):
+    def edit(lib):
+        c = _cell(lib)
+        if entry in TABLES:
+            _scale_table(_table(lib, entry), factor)
+        elif entry.endswith("capacitance"):
+            pin = c.one("pin", "D")
+            _set_attr(pin, entry, f"{float(pin.get(entry)) * factor:.6g}")
+        elif entry == "leakage":
+            g = c.all("leakage_power")[0]
+            _set_attr(g, "value", f"{float(g.get('value')) * factor:.6g}")
+        elif entry == "arc rise_power":
+            _scale_table(liberty.power_group(c, "Q", "GATE").one("rise_power"), factor)
+        else:
+            _scale_table(c.one("pin", "D").all("internal_power")[0].one("fall_power"), factor)
+    bad = problems(_damaged(edit), NAME, CORNER)
+    assert bad, f"{entry} x {factor} was not caught"
+
+
+@pytest.mark.parametrize("pin, where, a, b", [
+    ("Q", "rising_edge", "cell_rise", "cell_fall"),
+    ("Q", "combinational", "cell_rise", "cell_fall"),
+    ("Q", "rising_edge", "rise_transition", "fall_transition"),
+    ("D", "setup_falling", "rise_constraint", "fall_constraint"),
+    ("D", "hold_falling", "rise_constraint", "fall_constraint"),
+    ("Q", "power:GATE", "rise_power", "fall_power"),
+])
+def test_rise_read_where_fall_belongs_is_caught(pin, where, a, b):
+    def edit(lib):
+        if where.startswith("power:"):
+            _swap_tables(liberty.power_group(_cell(lib), pin, where.split(":")[1]), a, b)
+        else:
+            _swap_tables(_timing(lib, pin, where), a, b)
+    assert problems(_damaged(edit), NAME, CORNER)
+
+
+@pytest.mark.parametrize("pin, ttype, key, value", [
+    ("Q", "rising_edge", "timing_type", "falling_edge"),
+    ("D", "setup_falling", "timing_type", "setup_rising"),
+    ("D", "hold_falling", "timing_type", "hold_rising"),
+    ("Q", "combinational", "timing_sense", "negative_unate"),
+])
+def test_related_edge_or_timing_sense_swapped_is_caught(pin, ttype, key, value):
+    assert problems(_damaged(lambda lib: _set_attr(_timing(lib, pin, ttype), key, value)), NAME, CORNER)
+
+
+def test_the_swaps_are_visible_at_the_points_checked():
+    """Rise read for fall can only show where they differ: at the points the bench picks, the
+    committed rise and fall values of each swapped pair differ by more than the gate."""
+    lib = committed(CORNER)
+    for pin, ttype, a, b in (("Q", "rising_edge", "cell_rise", "cell_fall"),
+                             ("D", "setup_falling", "rise_constraint", "fall_constraint"),
+                             ("D", "hold_falling", "rise_constraint", "fall_constraint")):
+        t = _timing(lib, pin, ttype)
+        va, vb = t.one(a).table()[2], t.one(b).table()[2]
+        i, j = liberty_bench.most_different(va, vb)
+        assert not liberty.resimulated(va[i, j], vb[i, j], "time"), (ttype, a, va[i, j], vb[i, j])

@@ -26,7 +26,8 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
                                                  # Magic extraction, ngspice vs the Verilog model, XOR, LEF
     python -m suhold strike su_sehlat_1 --node PDH --state hold --q 20f   # [--direction up|down]
     python -m suhold qcrit su_sehlat_1 --corner slow      # also: qcrit sg13g2_dlhq_1 (the kit reference)
-    python -m suhold char --corner typ           # Liberty, Verilog specify, datasheet, unmet list
+    python -m suhold char --corner typ           # Liberty, retention, Verilog specify, datasheet, unmet list, cost
+                                                 # (also --corner slow, --corner fast; make char runs all three)
     make block                                   # ORFS block, merged-GDS DRC and LVS, OpenSTA, gate-level sim
 
 ## Where things are
@@ -36,8 +37,13 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
 - `macros/`: `su_cell.rb` (the drawing macro), `suhold_draw.rb` (shared drawing code and the
   template), `sg13g2_rules.tsv` (the rule table; each value names the kit rule it comes from),
   `su_template.drc` (the project's own Ruby DRC deck).
-- `suhold/`: every tool driver (`python -m suhold ...`).
-- `views/`: generated, committed: LEF, Liberty (typ, slow), Verilog with specify delays.
+- `suhold/`: every tool driver (`python -m suhold ...`); `suhold/bench.py` holds every
+  characterisation setting (table axes, datasheet point, thresholds, event sequences, numerics,
+  search limits, the gates' tolerances) that char, the Liberty writer, the datasheet, the
+  Verilog view and the tests read.
+- `views/`: generated, committed: LEF, Liberty (`views/lib/suhold_{typ,slow,fast}.lib`), and
+  `views/verilog/suhold.v`, whose specify blocks give (min:typ:max) = (fast:typ:slow) path
+  delays and `$setuphold`/`$width` checks on a notifier that sets the output to x.
 - `reports/`: datasheet, strike reports per cell and corner (`qcrit_`: critical charge per node,
   direction, held value and pulse shape, upset and glitch; `pairs_`: node pairs, their layout
   spacing and critical charge struck together; `floating_`: nets left floating in hold;
@@ -48,4 +54,27 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
 - `block/`: the block for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere.
 
-Corners: typ = `mos_tt`, 1.2 V, 25 C; slow = `mos_ss`, 1.08 V, 125 C.
+Corners: typ = `mos_tt`, 1.2 V, 25 C; slow = `mos_ss`, 1.08 V, 125 C; fast = `mos_ff`, 1.32 V,
+-40 C (the kit's three 1.2 V-family Liberty files). The strike benches (`strike`, `qcrit`) run
+at typ and slow.
+
+## What the Liberty files carry
+
+Per latch, as the kit's `sg13g2_dlhq_1` has it, on the Magic-extracted netlist: delay and
+transition tables (7 x 7: input slew 18.6 ps to 2.5074 ns, load 1 fF to 0.3 pF, 10 fF among
+them); setup and hold of D against GATE falling, rise and fall (4 x 4, both slews 18.6 ps to
+2.5074 ns); `min_pulse_width` of GATE high (4 slews); internal energy per output arc (7 x 7)
+and per input edge that leaves Q alone, with its `when` state (7 slews); leakage per `when`
+state and `cell_leakage_power`; pin capacitance, rise and fall; `max_transition` and
+`max_capacitance` at the tables' edges. A cell that leaves a node floating in hold states its
+retention time (reports/retention_<cell>_<corner>.txt, and a comment in its Liberty group):
+its hold-state leakage is valid only that long, as the datasheet says.
+
+How char stays cheap: each table or search is one ngspice process in pipe mode
+(`spice.Session`) whose inputs (B sources of time) take their edge times, ramps and levels
+from control sources that `alter` re-sets between analyses; transients leave the step to
+ngspice's error control; one transient per (slew, load) gives all four arcs; a setup, hold or
+pulse-width search starts from a bracket predicted by the table's points already found. reports/char_cost.md
+states the processes (at most 150 per cell and corner), analyses and wall time per cell and
+corner. The tests keep a fine reference for two tables (`tests/fine_reference.py`,
+tests/cases/fine_reference.tsv): every value of the Liberty lies within 1 % or 0.5 ps of it.

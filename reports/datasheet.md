@@ -1,31 +1,42 @@
 # Suhold datasheet
 
-Written by `python -m suhold char`; do not edit. Figures at input slew 96.6 ps (20-80 %, linear ramp), load 10 fF, delays 50 % to 50 %; setup and hold at 96.6 ps on D and GATE (index points of 0.0186, 0.0966, 0.3294 ns), on the passing side of a 14-step bisection, with Q within 10 % of its rail and the storage node (cell.toml storage_node) within 10 % of a rail.
+Written by `python -m suhold char`; do not edit. Corners: typ = mos_tt, 1.2 V, 25 C; slow = mos_ss, 1.08 V, 125 C; fast = mos_ff, 1.32 V, -40 C. Figures at input slew 96.6 ps (20-80 %, linear ramp), load 10 fF, delays 50 % to 50 %, transitions 20-80 %. Setup, hold and the minimum GATE high pulse are interpolated at 96.6 ps in their tables (index 0.0186, 0.51636, 1.263, 2.5074 ns), as in the kit's; each table value is the passing side of a search whose last bracket is narrower than max(0.2 ps, 0.2 %), passing meaning Q within 10 % of its rail and the storage node (cell.toml storage_node) within 10 % of a rail, 3 ns after the last edge.
 Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, KIT-NOTES). Kit Liberty: its tables interpolated at the same point.
+Internal energy: what VDD delivers from the input edge until the next event, less the static power over that time and, when Q rises, less load x VDD^2 (the load's switching energy, which a power tool adds itself), as the kit's tables count it.
 Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; in hold the nodes a cell leaves floating (cell.toml hold_nodes) are clamped at the level they were written to and the clamps' power counted. Pin capacitance: the charge an input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).
 
 ## su_dynlat_1
 
 Plain dynamic latch: Q follows D while GATE = 1, holds on node S while GATE = 0
 
-| figure | su_dynlat_1 typ | su_dynlat_1 slow | sg13g2_dlhq_1 typ, same bench | sg13g2_dlhq_1 slow, same bench | sg13g2_dlhq_1 typ, kit Liberty | sg13g2_dlhq_1 slow, kit Liberty |
-|---|---|---|---|---|---|---|
-| area (um2) | 12.70 | 12.70 | 30.84 | 30.84 | 30.84 | 30.84 |
-| GATE->Q (CK-Q) rise (ps) | 136.0 | 200.6 | 203.9 | 304.4 | 211.0 | 315.2 |
-| GATE->Q (CK-Q) fall (ps) | 176.0 | 263.3 | 207.0 | 311.6 | 217.7 | 329.3 |
-| D->Q rise, transparent (ps) | 128.0 | 185.1 | 226.0 | 337.8 | 236.9 | 355.3 |
-| D->Q fall, transparent (ps) | 141.8 | 207.2 | 199.5 | 299.4 | 212.2 | 317.8 |
-| setup, D rising (ps) | 144.3 | 198.5 | 108.8 | 157.7 | 117.6 | 178.9 |
-| setup, D falling (ps) | 94.8 | 134.9 | 37.9 | 62.6 | 44.7 | 74.3 |
-| hold, D rising (ps) | -39.2 | -59.3 | -108.6 | -157.5 | -108.0 | -164.0 |
-| hold, D falling (ps) | 18.1 | 17.8 | -37.7 | -62.4 | -35.6 | -60.2 |
-| leakage, mean of states (pW) | 145 | 822 | 330 | 1680 | 369 | 1701 |
-| pin capacitance D (fF) | 3.46 | 3.33 | 2.80 | 2.65 | 2.28 | 2.13 |
-| pin capacitance GATE (fF) | 5.77 | 5.50 | 3.22 | 3.06 | 2.28 | 2.13 |
+| figure | su_dynlat_1 typ | su_dynlat_1 slow | su_dynlat_1 fast | sg13g2_dlhq_1 typ, same bench | sg13g2_dlhq_1 slow, same bench | sg13g2_dlhq_1 fast, same bench | sg13g2_dlhq_1 typ, kit Liberty | sg13g2_dlhq_1 slow, kit Liberty | sg13g2_dlhq_1 fast, kit Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| area (um2) | 12.70 | 12.70 | 12.70 | 30.84 | 30.84 | 30.84 | 30.84 | 30.84 | 30.84 |
+| GATE->Q (CK-Q) rise (ps) | 135.2 | 199.4 | 96.2 | 203.7 | 304.1 | 140.4 | 211.0 | 315.2 | 144.5 |
+| GATE->Q (CK-Q) fall (ps) | 175.9 | 263.2 | 119.3 | 206.8 | 311.4 | 144.8 | 217.7 | 329.3 | 151.3 |
+| D->Q rise, transparent (ps) | 128.0 | 185.0 | 93.9 | 225.9 | 337.7 | 154.0 | 236.9 | 355.3 | 160.8 |
+| D->Q fall, transparent (ps) | 141.8 | 207.2 | 100.5 | 199.6 | 299.7 | 138.9 | 212.2 | 317.8 | 146.9 |
+| setup, D rising (ps) | 141.1 | 200.8 | 105.1 | 108.4 | 157.6 | 76.4 | 117.6 | 178.9 | 80.4 |
+| setup, D falling (ps) | 104.9 | 153.9 | 72.4 | 37.3 | 62.3 | 24.0 | 44.7 | 74.3 | 29.9 |
+| hold, D rising (ps) | -30.6 | -45.6 | -16.4 | -108.2 | -157.4 | -76.2 | -108.0 | -164.0 | -73.3 |
+| hold, D falling (ps) | 16.1 | 18.2 | 15.7 | -37.1 | -62.1 | -23.8 | -35.6 | -60.2 | -25.0 |
+| minimum GATE high pulse (ps) | 174.0 | 240.1 | 135.0 | 118.2 | 146.9 | 101.0 | 200.8 | 235.9 | 179.2 |
+| internal energy, GATE->Q rise (fJ) | 7.50 | 6.18 | 9.34 | 17.37 | 13.96 | 21.73 | 12.38 | 9.35 | 15.92 |
+| internal energy, GATE->Q fall (fJ) | 11.32 | 9.02 | 14.31 | 18.21 | 14.55 | 22.81 | 13.69 | 10.36 | 17.60 |
+| leakage, mean of states (pW) | 145 | 822 | 233 | 330 | 1680 | 638 | 369 | 1701 | 748 |
+| pin capacitance D (fF) | 3.07 | 2.97 | 3.19 | 2.80 | 2.65 | 2.95 | 2.28 | 2.13 | 2.47 |
+| pin capacitance GATE (fF) | 5.77 | 5.51 | 6.07 | 3.22 | 3.06 | 3.40 | 2.28 | 2.13 | 2.48 |
 
 Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):
 - typ: this bench 204/207, KIT-NOTES 204/207
-- slow: this bench 304/312, KIT-NOTES 304/312
+- slow: this bench 304/311, KIT-NOTES 304/312
+- fast: this bench 140/145, KIT-NOTES none
+
+Hold-state leakage: su_dynlat_1 leaves S floating in hold; the hold states' leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which the node has drifted and the cell draws more (or has lost its state). Retention, by corner (written by `python -m suhold char`):
+
+- typ: su_dynlat_1 retention at typ (mos_tt, 1.2 V, 25 C, pex netlist): 154 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
+- slow: su_dynlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): 10.4 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
+- fast: su_dynlat_1 retention at fast (mos_ff, 1.32 V, -40 C, pex netlist): 269 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 
 Targets: none set for su_dynlat_1.
 
@@ -40,6 +51,7 @@ PASS  kit LVS                matches su_dynlat_1.cdl
 PASS  Magic extraction       8 devices matched to the CDL, C parasitics kept
 PASS  ngspice pex typ        32 vectors match su_dynlat_1.v (mos_tt, 1.2 V, 25 C)
 PASS  ngspice pex slow       32 vectors match su_dynlat_1.v (mos_ss, 1.08 V, 125 C)
+PASS  ngspice pex fast       32 vectors match su_dynlat_1.v (mos_ff, 1.32 V, -40 C)
 PASS  XOR vs kit cells       Activ, GatPoly, Metal1 differ from all 84 kit cells
 PASS  LEF                    equals the regenerated LEF
 ```
@@ -144,38 +156,43 @@ Tolerated disturbance: the longest time a storage node may be held at the rail a
 - slow, S held up while storing 1 (from -0.228 V): <1 ps
 - slow, S held down while storing 0 (from 1.370 V): <1 ps
 
-### Retention (su_dynlat_1, slow; filled by `python -m suhold qcrit`)
-
-su_dynlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): 10.4 us (held 1, the worse; held 0: >1000 us).
-Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
-
 ## su_sehlat_1
 
 Soft-error-hardened latch: Q follows D while GATE = 1, holds on PDH/NDH/DH while GATE = 0
 
-| figure | su_sehlat_1 typ | su_sehlat_1 slow | sg13g2_dlhq_1 typ, same bench | sg13g2_dlhq_1 slow, same bench | sg13g2_dlhq_1 typ, kit Liberty | sg13g2_dlhq_1 slow, kit Liberty |
-|---|---|---|---|---|---|---|
-| area (um2) | 39.92 | 39.92 | 30.84 | 30.84 | 30.84 | 30.84 |
-| GATE->Q (CK-Q) rise (ps) | 300.0 | 510.9 | 203.9 | 304.4 | 211.0 | 315.2 |
-| GATE->Q (CK-Q) fall (ps) | 290.4 | 518.5 | 207.0 | 311.6 | 217.7 | 329.3 |
-| D->Q rise, transparent (ps) | 320.6 | 546.7 | 226.0 | 337.8 | 236.9 | 355.3 |
-| D->Q fall, transparent (ps) | 309.7 | 531.0 | 199.5 | 299.4 | 212.2 | 317.8 |
-| setup, D rising (ps) | 202.1 | 369.1 | 108.8 | 157.7 | 117.6 | 178.9 |
-| setup, D falling (ps) | 190.6 | 297.2 | 37.9 | 62.6 | 44.7 | 74.3 |
-| hold, D rising (ps) | -156.9 | -210.2 | -108.6 | -157.5 | -108.0 | -164.0 |
-| hold, D falling (ps) | -169.6 | -250.7 | -37.7 | -62.4 | -35.6 | -60.2 |
-| leakage, mean of states (pW) | 416 | 2814 | 330 | 1680 | 369 | 1701 |
-| pin capacitance D (fF) | 4.50 | 4.31 | 2.80 | 2.65 | 2.28 | 2.13 |
-| pin capacitance GATE (fF) | 9.43 | 9.03 | 3.22 | 3.06 | 2.28 | 2.13 |
+| figure | su_sehlat_1 typ | su_sehlat_1 slow | su_sehlat_1 fast | sg13g2_dlhq_1 typ, same bench | sg13g2_dlhq_1 slow, same bench | sg13g2_dlhq_1 fast, same bench | sg13g2_dlhq_1 typ, kit Liberty | sg13g2_dlhq_1 slow, kit Liberty | sg13g2_dlhq_1 fast, kit Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| area (um2) | 39.92 | 39.92 | 39.92 | 30.84 | 30.84 | 30.84 | 30.84 | 30.84 | 30.84 |
+| GATE->Q (CK-Q) rise (ps) | 299.1 | 508.0 | 178.5 | 203.7 | 304.1 | 140.4 | 211.0 | 315.2 | 144.5 |
+| GATE->Q (CK-Q) fall (ps) | 289.9 | 517.4 | 159.1 | 206.8 | 311.4 | 144.8 | 217.7 | 329.3 | 151.3 |
+| D->Q rise, transparent (ps) | 320.6 | 546.7 | 193.1 | 225.9 | 337.7 | 154.0 | 236.9 | 355.3 | 160.8 |
+| D->Q fall, transparent (ps) | 309.3 | 529.2 | 182.7 | 199.6 | 299.7 | 138.9 | 212.2 | 317.8 | 146.9 |
+| setup, D rising (ps) | 179.7 | 318.9 | 120.2 | 108.4 | 157.6 | 76.4 | 117.6 | 178.9 | 80.4 |
+| setup, D falling (ps) | 158.8 | 269.7 | 99.7 | 37.3 | 62.3 | 24.0 | 44.7 | 74.3 | 29.9 |
+| hold, D rising (ps) | -152.3 | -206.7 | -114.2 | -108.2 | -157.4 | -76.2 | -108.0 | -164.0 | -73.3 |
+| hold, D falling (ps) | -136.5 | -221.2 | -84.3 | -37.1 | -62.1 | -23.8 | -35.6 | -60.2 | -25.0 |
+| minimum GATE high pulse (ps) | 216.8 | 341.0 | 139.1 | 118.2 | 146.9 | 101.0 | 200.8 | 235.9 | 179.2 |
+| internal energy, GATE->Q rise (fJ) | 19.97 | 15.73 | 25.73 | 17.37 | 13.96 | 21.73 | 12.38 | 9.35 | 15.92 |
+| internal energy, GATE->Q fall (fJ) | 15.44 | 12.19 | 19.37 | 18.21 | 14.55 | 22.81 | 13.69 | 10.36 | 17.60 |
+| leakage, mean of states (pW) | 416 | 2814 | 537 | 330 | 1680 | 638 | 369 | 1701 | 748 |
+| pin capacitance D (fF) | 4.50 | 4.31 | 4.71 | 2.80 | 2.65 | 2.95 | 2.28 | 2.13 | 2.47 |
+| pin capacitance GATE (fF) | 9.40 | 9.00 | 9.83 | 3.22 | 3.06 | 3.40 | 2.28 | 2.13 | 2.48 |
 
 Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):
 - typ: this bench 204/207, KIT-NOTES 204/207
-- slow: this bench 304/312, KIT-NOTES 304/312
+- slow: this bench 304/311, KIT-NOTES 304/312
+- fast: this bench 140/145, KIT-NOTES none
+
+Hold-state leakage: su_sehlat_1 leaves PDH, NDH floating in hold; the hold states' leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which the node has drifted and the cell draws more (or has lost its state). Retention, by corner (written by `python -m suhold char`):
+
+- typ: su_sehlat_1 retention at typ (mos_tt, 1.2 V, 25 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
+- slow: su_sehlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
+- fast: su_sehlat_1 retention at fast (mos_ff, 1.32 V, -40 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 
 | target | limit | measured | |
 |---|---|---|---|
-| CK-Q rise, extracted, typ | <= 330.2 ps (1.3 x sg13g2_dlhq_1 extracted 254 ps) | 300.0 ps | met |
-| CK-Q fall, extracted, typ | <= 344.5 ps (1.3 x sg13g2_dlhq_1 extracted 265 ps) | 290.4 ps | met |
+| CK-Q rise, extracted, typ | <= 330.2 ps (1.3 x sg13g2_dlhq_1 extracted 254 ps) | 299.1 ps | met |
+| CK-Q fall, extracted, typ | <= 344.5 ps (1.3 x sg13g2_dlhq_1 extracted 265 ps) | 289.9 ps | met |
 | area | <= 49.4 um2 (1.6 x sg13g2_dlhq_1 30.84 um2) | 39.9 um2 | met |
 | smallest upset charge in hold, any internal node, 5/50 ps, typ | >= 2000.0 fC (issue 6: no upset up to 2 pC) | 34.0 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
 | smallest upset charge in hold, any internal node, 5/50 ps, slow | >= 2000.0 fC (issue 6: no upset up to 2 pC) | 24.7 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
@@ -191,6 +208,7 @@ PASS  kit LVS                matches su_sehlat_1.cdl
 PASS  Magic extraction       23 devices matched to the CDL, C parasitics kept
 PASS  ngspice pex typ        32 vectors match su_sehlat_1.v (mos_tt, 1.2 V, 25 C)
 PASS  ngspice pex slow       32 vectors match su_sehlat_1.v (mos_ss, 1.08 V, 125 C)
+PASS  ngspice pex fast       32 vectors match su_sehlat_1.v (mos_ff, 1.32 V, -40 C)
 PASS  XOR vs kit cells       Activ, GatPoly, Metal1 differ from all 84 kit cells
 PASS  LEF                    equals the regenerated LEF
 ```
@@ -310,11 +328,6 @@ Tolerated disturbance: the longest time a storage node may be held at the rail a
 - slow, NDH held down while storing 1 (from 0.870 V): 2.431 us
 - slow, DH held up while storing 1 (from -0.000 V): 9.105 us
 - slow, DH held down while storing 0 (from 1.080 V): 2.271 us
-
-### Retention (su_sehlat_1, slow; filled by `python -m suhold qcrit`)
-
-su_sehlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us).
-Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 
 ## sg13g2_dlhq_1 (kit reference cell)
 
