@@ -442,26 +442,31 @@ def _progress(cell, corner, what, k, n):
     print(f"char {cell} {corner}: {what} ({k} of {n})", flush=True)
 
 
+def retention(b: Bench, held) -> float:
+    """strike.retention (s) of the bench's cell, counted in its cost."""
+    b.processes += 1
+    b.runs += 1
+    return strike.retention(b.dut, b.corner, held)
+
+
 def characterise(cell: Cell, corner, pool, tag="char") -> dict:
     """The figures of one cell at one corner, on its extracted netlist; the jobs (each timing
-    row, each constraint table, the pulse widths, the leakage states) run in the pool."""
+    row, each constraint table, the pulse widths, the leakage states and, for a cell that
+    leaves nodes floating in hold, its retention) run in the pool."""
     start = time.monotonic()
     b = make_bench(cell, spice.dut(cell, "pex"), corner, tag)
-    jobs = {pool.submit(timing_row, b, i): ("timing", i) for i in range(len(bench.SLEWS))}
-    jobs.update({pool.submit(constraint_table, b, kind, new): (kind, new) for kind in ("setup", "hold")
-                 for new in (1, 0)})
-    jobs[pool.submit(pulse_widths, b)] = ("pulse", None)
-    jobs[pool.submit(leakage_states, b)] = ("leakage", None)
+    jobs = {pool.submit(timing_row, b, i): (("timing", i), f"timing at slew {s} ns") for i, s in enumerate(bench.SLEWS)}
+    jobs.update({pool.submit(constraint_table, b, kind, new): ((kind, new), f"{kind} table D={new}")
+                 for kind in ("setup", "hold") for new in (1, 0)})
+    jobs[pool.submit(pulse_widths, b)] = (("pulse", None), "minimum pulse width")
+    jobs[pool.submit(leakage_states, b)] = (("leakage", None), "leakage states")
     if cell.meta.get("hold_nodes"):
-        jobs.update({pool.submit(strike.retention, b.dut, corner, held): ("retention", held) for held in (0, 1)})
+        jobs.update({pool.submit(retention, b, held): (("retention", held), f"retention holding {held}")
+                     for held in (0, 1)})
     got = {}
     for k, f in enumerate(as_completed(jobs), start=1):
-        what, arg = jobs[f]
-        got[(what, arg)] = f.result()
-        label = {"timing": f"timing at slew {bench.SLEWS[arg] if arg is not None else ''} ns",
-                 "setup": f"setup table D={arg}", "hold": f"hold table D={arg}",
-                 "pulse": "minimum pulse width", "leakage": "leakage states",
-                 "retention": f"retention holding {arg}"}[what]
+        key, label = jobs[f]
+        got[key] = f.result()
         _progress(cell.name, corner.name, label, k, len(jobs))
     rows = [got[("timing", i)] for i in range(len(bench.SLEWS))]
     arcs = {a: tuple(np.array([[row["arcs"][j][a][m] for j in range(len(bench.LOADS))] for row in rows])
@@ -471,11 +476,11 @@ def characterise(cell: Cell, corner, pool, tag="char") -> dict:
     names = {"D": b.data, "G": b.enable}
     caps = {(names[p], 1 if edge == "rise" else 0): float(np.mean(qs)) / corner.vdd
             for (p, edge), qs in point["charge"].items()}
-    retention = None
+    kept = None
     if cell.meta.get("hold_nodes"):
-        retention = strike.retention_text(cell, corner, b.dut, [got[("retention", h)] for h in (0, 1)])
+        kept = strike.retention_text(cell, corner, b.dut, [got[("retention", h)] for h in (0, 1)])
     return {"name": cell.name, "meta": cell.meta, "area": gds_area(cell), "leakage": got[("leakage", None)],
-            "retention": retention,
+            "retention": kept,
             "arcs": arcs, "passive": passive, "caps": caps, "pulse": got[("pulse", None)],
             "constraints": {(kind, new): got[(kind, new)] for kind in ("setup", "hold") for new in (1, 0)},
             "cost": Cost(b.processes, b.runs, time.monotonic() - start)}

@@ -85,6 +85,7 @@ def _cell_section(cell):
 def _hold_leakage(cell, corners):
     """Where the cell leaves nodes floating in hold, its hold-state leakage holds only while
     they do: up to the retention time, per corner (reports/retention_<cell>_<corner>.txt)."""
+    from .strike import retention_path
     nodes = cell.meta.get("hold_nodes") or []
     if not nodes:
         return [f"Hold-state leakage: {cell.name} leaves no node floating in hold; its leakage holds for "
@@ -94,7 +95,7 @@ def _hold_leakage(cell, corners):
            "the node has drifted and the cell draws more (or has lost its state). Retention, by corner "
            "(written by `python -m suhold char`):", ""]
     for c in corners:
-        path = REPORTS / f"retention_{cell.name}_{c.name}.txt"
+        path = retention_path(cell.name, c.name)
         out.append(f"- {c.name}: " + (path.read_text().strip().replace("\n", " ") if path.exists() else NOT_RUN))
     return out
 

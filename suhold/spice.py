@@ -117,9 +117,9 @@ def deck(c: Corner, dut_: Dut, body: str, control: str = None, options: str = ""
 
 
 def _ngspice_dir(deck_text: str, run_dir: Path) -> Path:
-    """A run folder with the deck and the kit's .spiceinit, which also sets one thread: a
-    session's circuit is set up before any command reaches it, and with two threads its
-    results vary from run to run."""
+    """A run folder with the deck and the kit's .spiceinit, which here also sets one thread
+    (ngspice otherwise takes two): read before the circuit is set up, it reaches a session
+    too, whose commands come after."""
     run_dir = fresh_dir(run_dir)
     init = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
@@ -177,10 +177,8 @@ class Session:
 
     @staticmethod
     def alter(values: dict) -> str:
-        """`alter` commands for {element or @element[parameter]: a number or a vector}."""
-        def text(v):
-            return f"[ {' '.join(f'{x:.9g}' for x in v)} ]" if isinstance(v, (list, tuple)) else f"{v:.9g}"
-        return "".join(f"alter {name} = {text(v)}\n" for name, v in values.items())
+        """`alter` commands for {element: value}: a control source's DC value, a capacitor."""
+        return "".join(f"alter {name} = {v:.9g}\n" for name, v in values.items())
 
     def transient(self, tstop: float, tmax: float, probes: list, values: dict = None) -> dict:
         """.tran after the alters; {'time': array, probe: array}."""

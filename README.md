@@ -47,8 +47,9 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
 - `reports/`: datasheet, strike reports per cell and corner (`qcrit_`: critical charge per node,
   direction, held value and pulse shape, upset and glitch; `pairs_`: node pairs, their layout
   spacing and critical charge struck together; `floating_`: nets left floating in hold;
-  `disturb_`: how long a storage node may be held at a rail), retention, block report, and `unmet.md`, the one
-  list of unmet figures that CI prints. `char` writes it from the `[targets]` of each
+  `disturb_`: how long a storage node may be held at a rail), retention per cell and corner
+  (`char`), the kit reference cell on our bench (`reference/`), `char_cost.md`, the block
+  report, and `unmet.md`, the one list of unmet figures that CI prints. `char` writes it from the `[targets]` of each
   `cell.toml` (the figures an issue set) measured on the fresh Liberty; the datasheet shows every
   target, met or not.
 - `block/`: the block for OpenROAD-flow-scripts.

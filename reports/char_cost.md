@@ -4,9 +4,9 @@ What `python -m suhold char` spent per cell and corner: ngspice processes (at mo
 
 | cell | corner | ngspice processes | analyses | wall time (s) | cores |
 |---|---|---|---|---|---|
-| su_dynlat_1 | typ | 25 | 812 | 35 | 2 |
-| su_dynlat_1 | slow | 25 | 805 | 33 | 2 |
-| su_dynlat_1 | fast | 25 | 821 | 35 | 2 |
-| su_sehlat_1 | typ | 25 | 752 | 95 | 2 |
-| su_sehlat_1 | slow | 25 | 743 | 88 | 2 |
-| su_sehlat_1 | fast | 25 | 771 | 97 | 2 |
+| su_dynlat_1 | typ | 27 | 814 | 31 | 2 |
+| su_dynlat_1 | slow | 27 | 807 | 34 | 2 |
+| su_dynlat_1 | fast | 27 | 823 | 32 | 2 |
+| su_sehlat_1 | typ | 27 | 754 | 92 | 2 |
+| su_sehlat_1 | slow | 27 | 745 | 80 | 2 |
+| su_sehlat_1 | fast | 27 | 773 | 92 | 2 |
