@@ -174,26 +174,33 @@ def interpolate(tab, x1, x2):
             + (1 - fa) * fb * v[a, b + 1] + fa * fb * v[a + 1, b + 1])
 
 
-def point_figures(lib, name, meta):
-    """Datasheet figures (ps, fJ, pW, fF, um2) of one cell in a Liberty file, at the datasheet
-    point (interpolated in the tables where it is not an index point)."""
+def point_values(lib, name, meta):
+    """One cell's figures in a Liberty file at the datasheet point, in the file's units (ns,
+    pJ, pF, pW, um2), interpolated in the tables where it is not an index point: G_/D_rise,
+    _fall (delays from GATE and D), energy_rise/_fall (from GATE), setup_/hold_rise/_fall,
+    pulse (GATE high), cap_<pin>, area, leakage."""
     c = lib.one("cell", name)
     d, g, q = meta["data"], meta["enable"], output_pin(c)
     s, load = bench.POINT_SLEW, bench.POINT_LOAD
     f = {"area": float(c.get("area")), "leakage": float(c.get("cell_leakage_power"))}
     for rel, arc in ((g, "G"), (d, "D")):
         for edge in ("rise", "fall"):
-            f[f"{arc}_{edge}"] = 1e3 * value_at(timing_group(c, q, rel).one(f"cell_{edge}"), s, load)
+            f[f"{arc}_{edge}"] = value_at(timing_group(c, q, rel).one(f"cell_{edge}"), s, load)
     for edge in ("rise", "fall"):
-        f[f"energy_{edge}"] = 1e3 * value_at(power_group(c, q, g).one(f"{edge}_power"), s, load)
+        f[f"energy_{edge}"] = value_at(power_group(c, q, g).one(f"{edge}_power"), s, load)
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             t = timing_group(c, d, g, f"{kind}_falling")
-            f[f"{kind}_{edge}"] = 1e3 * value_at(t.one(f"{edge}_constraint"), s, s)
-    f["pulse"] = 1e3 * value_at(timing_group(c, g, g, "min_pulse_width").one("rise_constraint"), s)
+            f[f"{kind}_{edge}"] = value_at(t.one(f"{edge}_constraint"), s, s)
+    f["pulse"] = value_at(timing_group(c, g, g, "min_pulse_width").one("rise_constraint"), s)
     for pin in (d, g):
-        f[f"cap_{pin}"] = 1e3 * float(c.one("pin", pin).get("capacitance"))
+        f[f"cap_{pin}"] = float(c.one("pin", pin).get("capacitance"))
     return f
+
+
+def point_figures(lib, name, meta):
+    """point_values() in datasheet units: ps, fJ and fF."""
+    return {k: v if k in ("area", "leakage") else 1e3 * v for k, v in point_values(lib, name, meta).items()}
 
 
 # ---- comparison ---------------------------------------------------------------------------

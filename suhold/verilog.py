@@ -9,25 +9,6 @@ VERILOG = ROOT / "views" / "verilog" / "suhold.v"
 CORNERS = ("fast", "typ", "slow")     # min, typ, max
 
 
-def delay(lib, cell, related, kind):
-    """A delay of the output's arc from `related` at the datasheet point, ns."""
-    c = lib.one("cell", cell)
-    return liberty.value_at(liberty.timing_group(c, liberty.output_pin(c), related).one(kind),
-                            bench.POINT_SLEW, bench.POINT_LOAD)
-
-
-def check(lib, cell, what, edge):
-    """A constraint at the datasheet point, ns: what = 'setup' or 'hold' of the data pin
-    (interpolated in the table at both pins' slew), or 'width' of the enable's high pulse."""
-    meta = Cell(cell).meta
-    c = lib.one("cell", cell)
-    if what == "width":
-        t = liberty.timing_group(c, meta["enable"], meta["enable"], "min_pulse_width")
-        return liberty.value_at(t.one("rise_constraint"), bench.POINT_SLEW)
-    t = liberty.timing_group(c, meta["data"], meta["enable"], f"{what}_falling")
-    return liberty.value_at(t.one(f"{edge}_constraint"), bench.POINT_SLEW, bench.POINT_SLEW)
-
-
 def triplet(values) -> str:
     return ":".join(f"{v:.6g}" for v in values)
 
@@ -45,14 +26,16 @@ def verilog_text(lib_dir=liberty.LIB_DIR) -> str:
         name = c.name
         meta = Cell(name).meta
         d, g, q = meta["data"], meta["enable"], meta["output"]
+        values = [liberty.point_values(lib, name, meta) for lib in libs]
+
+        def v(key):
+            return triplet(f[key] for f in values)
         spec = ["  specify"]
-        for rel in (d, g):
-            rise, fall = (triplet(delay(lib, name, rel, f"cell_{e}") for lib in libs) for e in ("rise", "fall"))
-            spec.append(f"    ({rel} => {q}) = ({rise}, {fall});")
+        for rel, arc in ((d, "D"), (g, "G")):
+            spec.append(f"    ({rel} => {q}) = ({v(f'{arc}_rise')}, {v(f'{arc}_fall')});")
         for edge, sense in (("rise", "posedge"), ("fall", "negedge")):
-            s, h = (triplet(check(lib, name, w, edge) for lib in libs) for w in ("setup", "hold"))
-            spec.append(f"    $setuphold(negedge {g}, {sense} {d}, {s}, {h}, notifier);")
-        spec.append(f"    $width(posedge {g}, {triplet(check(lib, name, 'width', 'rise') for lib in libs)}, 0, notifier);")
+            spec.append(f"    $setuphold(negedge {g}, {sense} {d}, {v(f'setup_{edge}')}, {v(f'hold_{edge}')}, notifier);")
+        spec.append(f"    $width(posedge {g}, {v('pulse')}, 0, notifier);")
         spec.append("  endspecify")
         model = Cell(name).model_path.read_text().rstrip()
         k = model.rindex("endmodule")

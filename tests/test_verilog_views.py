@@ -52,22 +52,23 @@ def test_specify_values_are_the_liberty_values(cell):
     meta = get_cell(cell).meta
     d, g, q = meta["data"], meta["enable"], meta["output"]
     body = module(TEXT, cell)
-    ls = libs()
+    values = [liberty.point_values(lib, cell, meta) for lib in libs()]
+
+    def want(key):
+        return tuple(float(f"{f[key]:.6g}") for f in values)
     found = paths(body)
     assert set(found) == {(d, q), (g, q)}
     for (rel, _), (rise, fall) in found.items():
-        for got, kind in ((rise, "cell_rise"), (fall, "cell_fall")):
-            assert got == tuple(float(f"{verilog.delay(lib, cell, rel, kind):.6g}") for lib in ls)
+        arc = "D" if rel == d else "G"
+        assert (rise, fall) == (want(f"{arc}_rise"), want(f"{arc}_fall"))
     checks = re.findall(r"\$setuphold\(negedge (\w+), (posedge|negedge) (\w+), ([^,]+), ([^,]+), notifier\);", body)
     assert {(c[0], c[1], c[2]) for c in checks} == {(g, "posedge", d), (g, "negedge", d)}
     for _, sense, _, s, h in checks:
         edge = "rise" if sense == "posedge" else "fall"
         for text, what in ((s, "setup"), (h, "hold")):
-            assert tuple(map(float, text.split(":"))) == tuple(
-                float(f"{verilog.check(lib, cell, what, edge):.6g}") for lib in ls)
+            assert tuple(map(float, text.split(":"))) == want(f"{what}_{edge}")
     width = re.findall(rf"\$width\(posedge {g}, ([^,]+), 0, notifier\);", body)
-    assert [tuple(map(float, width[0].split(":")))] == [
-        tuple(float(f"{verilog.check(lib, cell, 'width', 'rise'):.6g}") for lib in ls)]
+    assert [tuple(map(float, width[0].split(":")))] == [want("pulse")]
     assert f"input slew {bench.POINT_SLEW} ns" in TEXT and f"load {bench.POINT_LOAD} pF" in TEXT
 
 
@@ -106,7 +107,8 @@ def _simulate(tmp_path, cell, tb_body, corner_flag="-Ttyp"):
 def test_latch_function_and_delay_under_iverilog(tmp_path, cell, flag, corner):
     """Transparent while GATE = 1, holds while GATE = 0; the D->Q rise delay that -Tmin,
     -Ttyp, -Tmax select is the fast, typ, slow Liberty value."""
-    want = float(f"{verilog.delay(liberty.read(liberty.lib_path(corner)), cell, 'D', 'cell_rise'):.6g}")
+    lib = liberty.read(liberty.lib_path(corner))
+    want = float(f"{liberty.point_values(lib, cell, get_cell(cell).meta)['D_rise']:.6g}")
     out = _simulate(tmp_path, cell, """    #5 d = 1; t0 = $realtime;
     @(posedge q) $display("DQ %0.4f", $realtime - t0);
     #5 g = 0; #5 d = 0; #5 $display("HOLD %b", q);
