@@ -5,7 +5,7 @@
 module Suhold
   ROOT = File.expand_path("..", __dir__)
 
-  # Kit layer names and their GDS layer/datatype (the kit's layer map, KIT-NOTES.md).
+  # Kit layer names and their GDS layer/datatype (the kit's layer map; "Facts about the kit's tools", section "Template").
   LAYERS = {
     "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "Metal1" => [8, 0],
     "Metal1.pin" => [8, 2], "Metal1.text" => [8, 25], "pSD" => [14, 0], "NWell" => [31, 0],

@@ -1,4 +1,4 @@
-"""python -m suhold check|strike|qcrit|char|block ..."""
+"""python -m suhold check|strike|qcrit|char|block|unmet ..."""
 import argparse
 import sys
 
@@ -39,6 +39,11 @@ def main(argv=None):
 
     p = sub.add_parser("block", help="the routed block: flow, DRC, LVS, STA, gate-level simulation")
 
+    p = sub.add_parser("unmet", help="reports/unmet.md: every row of the specification not yet built or met; "
+                                     "and SPEC.md")
+    p.add_argument("--outcomes", default=None, help="test outcomes of a run (build/test-outcomes.json): a row "
+                                                    "whose test did not pass there is listed")
+
     args = ap.parse_args(argv)
     try:
         if args.command == "check":
@@ -56,6 +61,9 @@ def main(argv=None):
         if args.command == "char":
             from .char import char_command
             return char_command(args)
+        if args.command == "unmet":
+            from .unmet import unmet_command
+            return unmet_command(args)
         if args.command == "block":
             from .block import block_command
             return block_command(args)

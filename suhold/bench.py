@@ -1,10 +1,13 @@
 """Characterisation bench settings, in one place: the index axes of the Liberty tables, the
 datasheet point, the thresholds, the event sequence, the numerics and the search limits.
 char runs its benches with them; liberty writes its templates from them; the datasheet, the
-Verilog view, the targets and the tests read them. This module imports nothing of suhold.
+Verilog view, the targets and the tests read them. The gates' limits are rows of the
+specification (spec.toml); this module imports nothing else of suhold.
 
 Conventions, as the kit's Liberty states them: input slews are 20-80 % of a linear ramp,
 delays 50 % to 50 %, output transitions 20-80 %; energies in pJ (pF x V^2), leakage in pW."""
+from . import spec
+
 
 # Table axes: the kit's own index range (input slew up to 2.5074 ns, load up to 0.3 pF).
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # ns: the kit's index_1
@@ -59,9 +62,13 @@ LEAD = 0.5                  # ns before the first ramp of a search trial
 # The latch's leakage states (D, enable, Q), as the kit's dlhq_1 lists them.
 LEAK_STATES = ((0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1))
 
-# Gates. Regeneration: a committed Liberty figure against a fresh run (1 %, or 0.5 ps for a
-# time, 0.05 fJ for an energy). Re-simulation: a Liberty figure against an independent bench
-# (5 %, or 2 ps, or 0.5 fJ).
-REGEN_REL, REGEN_TIME, REGEN_ENERGY = 0.01, 0.0005, 0.00005        # -, ns, pJ
-RESIM_REL, RESIM_TIME, RESIM_ENERGY = 0.05, 0.002, 0.0005          # -, ns, pJ
-MAX_PROCESSES = 150     # ngspice processes per cell and corner
+# Gates (spec.toml limit.liberty-regeneration: a committed Liberty figure against a fresh run;
+# limit.resimulation: a Liberty figure against an independent bench), in ns and pJ, and the
+# cost limit (limit.char-cost: ngspice processes per cell and corner).
+def _gate(row):
+    return spec.limit(row, "rel"), spec.limit(row, "time_ps") * 1e-3, spec.limit(row, "energy_fJ") * 1e-3
+
+
+REGEN_REL, REGEN_TIME, REGEN_ENERGY = _gate("limit.liberty-regeneration")
+RESIM_REL, RESIM_TIME, RESIM_ENERGY = _gate("limit.resimulation")
+MAX_PROCESSES = spec.limit("limit.char-cost", "processes")

@@ -1,6 +1,6 @@
 """python -m suhold block: the test block (block/) through OpenROAD-flow-scripts, then the kit's
-DRC, LVS against the netlist written from the routed database, OpenSTA at the typ and slow
-corners, and a gate-level simulation of the routed netlist against the RTL.
+DRC, LVS against the netlist written from the routed database, OpenSTA at the corners of the
+specification's limit.block, and a gate-level simulation of the routed netlist against the RTL.
 
 Each step prints one line, PASS or FAIL; the command exits 1 if any failed. The run lives in
 build/block/run (one run per folder); reports/block.md gets the figures.
@@ -12,7 +12,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import drc, liberty, lvs, spice
+from . import drc, liberty, lvs, spec, spice
 from .cells import all_cells
 from .kit import BUILD, ROOT, SuholdError, fresh_dir, replace_file, stdcell, tool_env
 from .datasheet import write_datasheet
@@ -22,7 +22,7 @@ DESIGN = "suhold_block"
 BLOCK_DIR = ROOT / "block"
 RUN_DIR = BUILD / "block" / "run"
 REPORT = ROOT / "reports" / "block.md"
-CORNERS = ("typ", "slow")
+CORNERS = tuple(spec.limit("limit.block", "sta_corners"))
 GL_CYCLES = 2000
 GL_SEED = 20261216
 GL_WARMUP = 4        # cycles of the test bench before comparing (reset)
@@ -274,12 +274,28 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, top=DESIGN) -> Step:
 # ---------------------------------------------------------------------------------------------
 # STA
 
-def run_sta(flow: Flow, run_dir: Path, sdc: Path = None) -> Step:
-    """OpenSTA on the routed netlist and its SPEF, kit Liberty plus ours, corners typ and slow,
-    under the flow's final SDC unless sdc is given. Passes when setup and hold slack are >= 0 at
-    both corners and every one of our instances is a timed latch (a path ends at its D and one
-    passes through its Q)."""
-    fresh_dir(run_dir)
+SLACK_LIMIT = spec.limit("limit.block", "slack_ns")     # ns: worst setup and hold slack, at least
+CHECK_NAMES = {"max": "setup", "min": "hold"}
+
+
+def sta_problems(worst: dict, n_ours: int, untimed: list) -> list:
+    """The verdict of the block's STA: worst slack ({(corner, 'max' | 'min'): ns}) at or above
+    the limit for setup and hold at every corner, our instances found, each latch timed."""
+    problems = []
+    if set(worst) != {(c, k) for c in CORNERS for k in CHECK_NAMES} or any(v is None for v in worst.values()):
+        problems.append(f"slack tables missing ({sorted(worst)})")
+    problems += [f"{c} {CHECK_NAMES[k]} slack {v:.3f} ns, below {SLACK_LIMIT:g} ns" for (c, k), v in worst.items()
+                 if v is not None and v < SLACK_LIMIT]
+    if n_ours == 0:
+        problems.append("none of our instances found")
+    if untimed:
+        problems.append(f"latch without a timed path to D or through Q: {', '.join(untimed)}")
+    return problems
+
+
+def sta_script(flow: Flow, run_dir: Path, sdc: Path = None) -> str:
+    """The OpenSTA script of the routed block: every STA corner of the specification with the
+    kit's Liberty and ours and the flow's one SPEF, under the flow's final SDC unless sdc is given."""
     ours = [c.name for c in all_cells()]
     lines = [f"define_corners {' '.join(CORNERS)}"]
     for c in CORNERS:
@@ -303,10 +319,18 @@ def run_sta(flow: Flow, run_dir: Path, sdc: Path = None) -> Step:
             lines += [f'puts "SLACKS {c} {kind}"',
                       f"report_checks -path_delay {kind} -scenes {c} -format slack_only", 'puts "END"']
         lines += [f"report_checks -path_delay max -scenes {c} > {run_dir / f'worst_setup_{c}.rpt'}"]
-    lines += ['puts "UNCONSTRAINED"', "report_checks -unconstrained -path_delay max -format end -scenes typ "
+    lines += ['puts "UNCONSTRAINED"', f"report_checks -unconstrained -path_delay max -format end -scenes {CORNERS[0]} "
               "-group_path_count 1000 > " + str(run_dir / "unconstrained.rpt"), "exit"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(flow: Flow, run_dir: Path, sdc: Path = None) -> Step:
+    """OpenSTA on the routed netlist (sta_script). Passes by sta_problems: setup and hold slack
+    at or above the limit at every corner and every one of our instances a timed latch (a path
+    ends at its D and one passes through its Q)."""
+    fresh_dir(run_dir)
     tcl = run_dir / "sta.tcl"
-    tcl.write_text("\n".join(lines) + "\n")
+    tcl.write_text(sta_script(flow, run_dir, sdc))
     proc, secs = _run(["sta", "-no_init", "-exit", tcl], run_dir, run_dir.parent / f"{run_dir.name}.log", run_dir)
     out = proc.stdout
     if proc.returncode != 0 or re.search(r"^Error", out, re.M):
@@ -325,14 +349,7 @@ def run_sta(flow: Flow, run_dir: Path, sdc: Path = None) -> Step:
                       if w[:1] == ["LATCH"] and "0" in w[3:5]})
     worst = {k: min(v.values()) if v else None for k, v in slacks.items()}
     data = {"worst": worst, "groups": slacks, "ours": n_ours, "untimed": untimed, "seconds": secs}
-    problems = []
-    if len(worst) != 2 * len(CORNERS) or any(v is None for v in worst.values()):
-        problems.append(f"slack tables missing ({sorted(worst)})")
-    problems += [f"{c} {k} slack {v:.3f} ns" for (c, k), v in worst.items() if v is not None and v < 0]
-    if n_ours == 0:
-        problems.append("none of our instances found")
-    if untimed:
-        problems.append(f"latch without a timed path to D or through Q: {', '.join(untimed)}")
+    problems = sta_problems(worst, n_ours, untimed)
     figs = ", ".join(f"{c} setup {worst.get((c, 'max'), float('nan')):.2f} / hold "
                      f"{worst.get((c, 'min'), float('nan')):.2f} ns" for c in CORNERS)
     if problems:
@@ -467,6 +484,19 @@ def report_text(res: BlockRun) -> str:
         if g:
             lines.append(f"Setup slack by path group, {c}: " + ", ".join(f"{k} {v:.2f}" for k, v in g.items()) + " ns.")
     return "\n".join(lines).rstrip() + "\n"
+
+
+def routed_cells(report: Path = REPORT) -> dict:
+    """Our cells in the last routed block and their instance counts, read from its report;
+    empty when the report is missing or any of its checks failed."""
+    if not report.exists():
+        return {}
+    text = report.read_text()
+    checks = re.findall(r"^\| (\w+) \| (PASS|FAIL):", text, re.M)
+    m = re.search(r"^\| our instances \| \d+: (.*) \|$", text, re.M)
+    if not checks or any(v != "PASS" for _, v in checks) or not m:
+        return {}
+    return {name: int(n) for name, n in (item.rsplit(" ", 1) for item in m.group(1).split(", "))}
 
 
 def block_command(args) -> int:

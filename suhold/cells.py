@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import spec
 from .kit import BUILD, ROOT, SuholdError, replace_file, stdcell
 
 CELLS_DIR = ROOT / "cells"
@@ -121,7 +122,11 @@ class Cell:
 
     @property
     def meta(self) -> dict:
-        return tomllib.loads((self.dir / "cell.toml").read_text())
+        """cell.toml (what the drivers need of the cell), with the specification's row: kind,
+        pins, release, reference, use."""
+        meta = tomllib.loads((self.dir / "cell.toml").read_text())
+        row = spec.load().cell(self.name)
+        return {**meta, **{k: row[k] for k in ("kind", "pins", "release", "reference", "use")}}
 
     @property
     def subckt(self) -> Subckt:
@@ -178,7 +183,11 @@ class KitCell(Cell):
 
 
 def all_cells():
-    return [Cell(p.parent.name) for p in sorted(CELLS_DIR.glob("*/cell.toml"))]
+    """The cells drawn so far (a folder under cells/), each a row of the specification."""
+    cells = [Cell(p.parent.name) for p in sorted(CELLS_DIR.glob("*/cell.toml"))]
+    for c in cells:
+        spec.load().cell(c.name)
+    return cells
 
 
 def references() -> list:

@@ -425,7 +425,7 @@ def gds_area(cell: Cell) -> float:
 def make_bench(cell: Cell, dut_, corner, tag, numerics=CHAR) -> Bench:
     meta = cell.meta
     if meta.get("kind") != "latch":
-        raise SuholdError(f"{cell.name}: char knows latch cells only (cell.toml kind = {meta.get('kind')!r})")
+        raise SuholdError(f"{cell.name}: char knows latch cells only (its kind in spec.toml: {meta.get('kind')!r})")
     return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], meta["storage_node"],
                  tuple(meta.get("hold_nodes", ())), tag, numerics)
 
@@ -564,7 +564,7 @@ def write_cost(corner_name, costs: dict):
 def char_command(args) -> int:
     from . import verilog
     from .datasheet import DATASHEET, write_datasheet
-    from .targets import UNMET, write_unmet
+    from .unmet import UNMET, write_unmet
     corner = spice.corner(args.corner)
     names = args.cells or None
     for n in names or []:

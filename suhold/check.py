@@ -1,5 +1,6 @@
 """python -m suhold check CELL...: every sign-off step of a cell, one line each; any miss fails."""
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import drc, lef, lvs, sim, spice, xor
 from .cells import all_cells, get_cell
@@ -21,6 +22,30 @@ class Steps:
         return ok
 
 
+def step_names() -> list:
+    """Every step of a check, in order: a cell is signed off when its report passes each."""
+    return (["draw", "template DRC", "kit DRC (cell)", "kit DRC (abutment)", "kit LVS", "Magic extraction"]
+            + [f"ngspice pex {c}" for c in spice.CORNERS] + ["XOR vs kit cells", "LEF"])
+
+
+def report_path(name: str, reports: Path = REPORTS) -> Path:
+    return reports / f"check_{name}.txt"
+
+
+def report_misses(name: str, reports: Path = REPORTS) -> list:
+    """What a cell's check report (reports/check_<cell>.txt) lacks for a sign-off: a step that
+    failed or is missing; the report itself when there is none."""
+    path = report_path(name, reports)
+    if not path.exists():
+        return [f"no check report ({path.name})"]
+    steps = {}
+    for line in path.read_text().splitlines():
+        verdict, _, rest = line.partition("  ")
+        steps.update({s: verdict for s in step_names() if (rest + " ").startswith(s + " ")})
+    return ([f"check step '{s}' failed" for s in step_names() if steps.get(s) == "FAIL"]
+            + [f"check step '{s}' missing" for s in step_names() if s not in steps])
+
+
 def _rules(counts):
     return ", ".join(f"{k} x{v}" for k, v in sorted(counts.items()))
 
@@ -32,7 +57,7 @@ def check_cell(name: str) -> bool:
         return _check(get_cell(name), step)
     finally:
         if step.lines:      # a run stopped before its first step (no kit, say) leaves the last report
-            replace_file(REPORTS / f"check_{name}.txt", "\n".join(step.lines) + "\n")
+            replace_file(report_path(name), "\n".join(step.lines) + "\n")
 
 
 def _check(cell, step) -> bool:
@@ -63,11 +88,13 @@ def _check(cell, step) -> bool:
         ok &= step(True, "Magic extraction", f"{len(cell.subckt.devices)} devices matched to the CDL, C parasitics kept")
     except SuholdError as e:
         return step(False, "Magic extraction", str(e))
-    for corner in spice.CORNERS:
-        bad = sim.functional_mismatches(dut, corner, runs / f"sim_{corner}")
+    vecs = sim.vectors(cell)
+    want = sim.model_outputs(cell, vecs, runs / "model")
+    volts = {c: sim.spice_outputs(dut, spice.corner(c), vecs, runs / f"sim_{c}") for c in spice.CORNERS}
+    for corner, bad in sim.mismatches_by_corner(cell, vecs, want, volts).items():
         c = spice.CORNERS[corner]
         ok &= step(not bad, f"ngspice pex {corner}", "; ".join(bad[:2]) or
-                    f"{len(sim.vectors(cell))} vectors match {cell.model_path.name} ({c.lib}, {c.vdd} V, {c.temp:g} C)")
+                    f"{len(vecs)} vectors match {cell.model_path.name} ({c.lib}, {c.vdd} V, {c.temp:g} C)")
 
     equal = xor.equal_kit_cells(gds, name)
     ok &= step(not equal, "XOR vs kit cells", ", ".join(equal) or

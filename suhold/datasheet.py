@@ -4,15 +4,16 @@ written by char) and the kit's own Liberty; plus the figures other drivers leave
 (critical charge, retention, block), or 'not yet run'."""
 import json
 
-from . import bench, liberty, spice
+from . import bench, liberty, spec, spice
 from .cells import all_cells, references
 from .kit import ROOT, replace_file
 
 DATASHEET = ROOT / "reports" / "datasheet.md"
 REPORTS = ROOT / "reports"
 REF_DIR = REPORTS / "reference"     # the kit reference cells on our bench, written by char
-# The KIT-NOTES reference table: CK-Q rise/fall (ps) of the kit netlist at 10 fF, 96.6 ps.
-KIT_NOTES_CKQ = {"sg13g2_dlhq_1": {"typ": (204, 207), "slow": (304, 312)}}
+# CK-Q rise/fall (ps) of the kit netlist at 10 fF, 96.6 ps: "Facts about the kit's tools", section
+# "Kit reference figures".
+KIT_FIGURES_CKQ = {"sg13g2_dlhq_1": {"typ": (204, 207), "slow": (304, 312)}}
 NOT_RUN = "not yet run"
 
 
@@ -68,14 +69,15 @@ def _cell_section(cell):
            "| figure | " + " | ".join(head) + " |", "|---" * (len(head) + 1) + "|"]
     for key, label, fmt in rows:
         out.append(f"| {label} | " + " | ".join(fmt.format(col[key]) if col else NOT_RUN for col in cols) + " |")
-    out += ["", "Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):"]
+    out += ["", "Sanity check of the bench on the kit netlist (CK-Q rise/fall ps; the kit reference figures of "
+                "\"Facts about the kit's tools\", section \"Kit reference figures\"):"]
     for i, c in enumerate(corners):
-        notes = KIT_NOTES_CKQ.get(ref, {}).get(c.name)
+        notes = KIT_FIGURES_CKQ.get(ref, {}).get(c.name)
         got = cols[len(corners) + i]
         mine = f"{got['G_rise']:.0f}/{got['G_fall']:.0f}" if got else NOT_RUN
-        out.append(f"- {c.name}: this bench {mine}, KIT-NOTES {'/'.join(map(str, notes)) if notes else 'none'}")
+        out.append(f"- {c.name}: this bench {mine}, kit reference figures {'/'.join(map(str, notes)) if notes else 'none'}")
     out += ["", *_hold_leakage(cell, corners)]
-    out += ["", *_targets(cell, cols[0])]
+    out += ["", *_targets(cell)]
     out += ["", *_included(f"Sign-off ({cell.name}; filled by `python -m suhold check`)",
                            REPORTS / f"check_{cell.name}.txt", code=True),
             "", *_strike(cell.name, ref), ""]
@@ -100,21 +102,17 @@ def _hold_leakage(cell, corners):
     return out
 
 
-def _targets(cell, typ):
-    """The cell's targets (cell.toml) against its typ figures and its critical-charge tables;
-    unmet ones are also in unmet.md."""
-    from .targets import evaluate, strike_tables, strike_targets, target_figures
-    if not cell.meta.get("targets"):
-        return [f"Targets: none set for {cell.name}."]
-    found = strike_targets(cell, strike_tables(cell))
-    if typ is not None:
-        found = evaluate(cell, target_figures(typ)) + found
-    out = ["| target | limit | measured | |", "|---|---|---|---|"]
+def _targets(cell):
+    """The cell's design targets (rows of the specification) against its measured figures;
+    unmet ones are also in reports/unmet.md."""
+    from .unmet import Evidence, targets
+    found = targets(spec.load(), Evidence(), cell.name)
+    if not found:
+        return [f"Targets: the specification sets none for {cell.name}."]
+    out = ["| target (spec row) | limit | measured | |", "|---|---|---|---|"]
     for tg in found:
-        out.append(f"| {tg.figure} | {tg.limit_text} | {tg.measured_text} | "
+        out.append(f"| {tg.figure} ({tg.row}) | {tg.limit_text} | {tg.measured_text} | "
                    f"{'met' if tg.met else 'NOT MET (reports/unmet.md)'} |")
-    if typ is None:
-        out.append(f"| Liberty figures (CK-Q, area) | | {NOT_RUN} | |")
     return out
 
 
@@ -128,9 +126,9 @@ def _shapes(row_key, rows):
 
 def _smallest(name, key):
     """'34.02 fC (GN down, held 1)' per corner: the smallest figure of a qcrit column at 5/50 ps."""
-    from .strike import read_report, smallest
+    from .strike import CORNERS, read_report, smallest
     out = []
-    for corner in ("typ", "slow"):
+    for corner in CORNERS:
         r = smallest(read_report("qcrit", name, corner), key)
         out.append(f"{corner} {NOT_RUN}" if r is None else
                    f"{corner} {r[key]} fC ({r['node']} {r['direction']}, held {r['held']})")
@@ -140,7 +138,7 @@ def _smallest(name, key):
 def _strike(name, reference=None):
     """Critical charge per node and direction, pairs, floating nodes and tolerated disturbance
     of one cell (ours or the kit reference), from the reports `qcrit` writes."""
-    from .strike import PAPER_QCRIT, PROBE_CURRENT, PROBE_TIME, SHAPES, WINDOW, fc_value, read_report
+    from .strike import CORNERS, PAPER_QCRIT, PROBE_CURRENT, PROBE_TIME, SHAPES, WINDOW, fc_value, read_report
     shapes = [(f"{tr * 1e12:g}", f"{tf * 1e12:g}") for tr, tf in SHAPES]
     paper = PAPER_QCRIT * 1e15
     out = [f"### Strike in hold ({name}; filled by `python -m suhold qcrit`)", "",
@@ -159,7 +157,7 @@ def _strike(name, reference=None):
     if reference:
         out.append(f"The kit's {reference} on this bench, upset: {_smallest(reference, 'upset_fC')}.")
     out.append("")
-    for corner in ("typ", "slow"):
+    for corner in CORNERS:
         rows = read_report("qcrit", name, corner)
         if rows is None:
             out += [f"- {corner}: {NOT_RUN}", ""]
@@ -182,7 +180,7 @@ def _strike(name, reference=None):
             "their transistors' S/D terminals, from the kit LVS's cross-reference of the layout), and the "
             "critical charge when both are struck at once with equal charge, each in an allowed direction "
             "(charge per node).", ""]
-    for corner in ("typ", "slow"):
+    for corner in CORNERS:
         rows = read_report("pairs", name, corner)
         if rows is None:
             out += [f"- {corner}: {NOT_RUN}", ""]
@@ -198,7 +196,7 @@ def _strike(name, reference=None):
         out.append("")
     out += [f"Floating nodes in hold: nets that a {PROBE_CURRENT * 1e9:g} nA probe toward the other rail "
             f"moves more than half-way there within {PROBE_TIME * 1e6:g} us (by simulation; D opposite).", ""]
-    for corner in ("typ", "slow"):
+    for corner in CORNERS:
         rows = read_report("floating", name, corner)
         if rows is None:
             out.append(f"- {corner}: {NOT_RUN}")
@@ -208,7 +206,7 @@ def _strike(name, reference=None):
             out.append(f"- {corner}, storing {held}: {', '.join(nets) or 'none'}")
     out += ["", "Tolerated disturbance: the longest time a storage node may be held at the rail a strike "
             "can push it to (through 10 ohm) and then released, without an upset.", ""]
-    for corner in ("typ", "slow"):
+    for corner in CORNERS:
         rows = read_report("disturb", name, corner)
         if rows is None:
             out.append(f"- {corner}: {NOT_RUN}")
@@ -240,8 +238,8 @@ def datasheet_text():
            f"{bench.RAIL_MARGIN * 100:g} % of its rail and the storage node (cell.toml storage_node) within "
            f"{bench.RAIL_MARGIN * 100:g} % of a rail, {bench.SETTLE:g} ns after the last edge.",
            "Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: "
-           "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, "
-           "KIT-NOTES). Kit Liberty: its tables interpolated at the same point.",
+           "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q: "
+           "\"Facts about the kit's tools\", section \"Magic extraction and netgen\"). Kit Liberty: its tables interpolated at the same point.",
            "Internal energy: what VDD delivers from the input edge until the next event, less the static "
            "power over that time and, when Q rises, less load x VDD^2 (the load's switching energy, which "
            "a power tool adds itself), as the kit's tables count it.",

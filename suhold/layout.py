@@ -7,7 +7,8 @@ import klayout.db as db
 
 from .kit import BUILD, ROOT, SuholdError, fresh_dir, run, stdcell
 
-# The kit's layer names and GDS layer/datatype (KIT-NOTES; macros/suhold_draw.rb draws with the same).
+# The kit's layer names and GDS layer/datatype ("Facts about the kit's tools", section "Template";
+# macros/suhold_draw.rb draws with the same).
 KIT_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
               "Metal1.text": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4)}
 

@@ -268,6 +268,11 @@ def compare(committed: Group, fresh: Group) -> list:
     return bad
 
 
+def compare_corners(committed: dict, fresh: dict) -> list:
+    """compare() at every corner ({corner: library}), each message led by its corner."""
+    return [f"{corner}: {msg}" for corner in committed for msg in compare(committed[corner], fresh[corner])]
+
+
 # ---- writing ------------------------------------------------------------------------------
 # A group is (head, [items]); an item is an attribute line or a group. Rendered at the end.
 

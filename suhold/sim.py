@@ -67,6 +67,7 @@ def _pwl(values, delay, vdd):
 
 def spice_outputs(dut: spice.Dut, corner: spice.Corner, vecs: list, run_dir: Path,
                   load_f: float = 5e-15) -> list:
+    """Each output's voltage at the end of each period (V)."""
     cell = dut.cell
     late = _late_inputs(cell)
     body = ["VDD VDD 0 {vdd}", "VSS VSS 0 0"]
@@ -78,28 +79,34 @@ def spice_outputs(dut: spice.Dut, corner: spice.Corner, vecs: list, run_dir: Pat
     probes = [f"v({p})" for p in cell.outputs]
     waves = spice.transient(corner, dut, "\n".join(body), len(vecs) * PERIOD, 10e-12, probes, run_dir)
     t = waves["time"]
-    samples = []
-    for k in range(len(vecs)):
-        at = (k + 1) * PERIOD - 20e-12
-        samples.append([int(np.interp(at, t, waves[pr]) > corner.vdd / 2) for pr in probes])
-    return samples
+    return [[float(np.interp((k + 1) * PERIOD - 20e-12, t, waves[pr])) for pr in probes]
+            for k in range(len(vecs))]
 
 
-def functional_mismatches(dut: spice.Dut, corner_name: str, run_dir: Path) -> list:
-    """Periods where the simulated outputs differ from the model's (x in the model is free)."""
-    cell = dut.cell
-    corner = spice.corner(corner_name)
-    vecs = vectors(cell)
-    want = model_outputs(cell, vecs, run_dir / "model")
-    got = spice_outputs(dut, corner, vecs, run_dir / "spice")
+def mismatches(cell: Cell, vecs: list, want: list, volts: list, vdd: float) -> list:
+    """The verdict of one corner: each output sample on the model's side of VDD/2 (x in the
+    model is free), and at least half the samples defined in the model (a model that stays x
+    would compare nothing and pass)."""
     bad, compared = [], 0
-    for k, (w, g) in enumerate(zip(want, got)):
-        for p, wv, gv in zip(cell.outputs, w, g):
+    for k, (w, g) in enumerate(zip(want, volts)):
+        for p, wv, v in zip(cell.outputs, w, g):
             if wv is not None:
                 compared += 1
-                if wv != gv:
-                    bad.append(f"period {k} inputs {vecs[k]}: {p} = {gv}, model {wv}")
-    # A model that stays x would compare nothing and pass: at least half the samples must count.
+                if wv != int(v > vdd / 2):
+                    bad.append(f"period {k} inputs {vecs[k]}: {p} at {v:.3f} V, model {wv}")
     if compared * 2 < len(vecs) * len(cell.outputs):
         bad.append(f"only {compared} of {len(vecs) * len(cell.outputs)} samples are defined in the model")
     return bad
+
+
+def mismatches_by_corner(cell: Cell, vecs: list, want: list, volts: dict) -> dict:
+    """{corner: its mismatches} for the outputs simulated at each corner ({corner: volts})."""
+    return {c: mismatches(cell, vecs, want, v, spice.corner(c).vdd) for c, v in volts.items()}
+
+
+def functional_mismatches(dut: spice.Dut, corner_name: str, run_dir: Path) -> list:
+    """Periods where the simulated outputs differ from the model's at one corner."""
+    vecs = vectors(dut.cell)
+    want = model_outputs(dut.cell, vecs, run_dir / "model")
+    volts = spice_outputs(dut, spice.corner(corner_name), vecs, run_dir / "spice")
+    return mismatches_by_corner(dut.cell, vecs, want, {corner_name: volts})[corner_name]

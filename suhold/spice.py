@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spec
 from .cells import Cell
 from .kit import BUILD, SuholdError, fresh_dir, kit_path, run, tool_env
 
@@ -26,11 +27,8 @@ class Corner:
     temp: float    # C
 
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
-    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
-}
+# The corners of the specification (spec.toml [[corner]]), in its order.
+CORNERS = {name: Corner(name, c["lib"], c["vdd"], c["temp"]) for name, c in spec.load().corners().items()}
 
 
 def corner(name: str) -> Corner:

@@ -61,7 +61,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lvs, spice
+from . import lvs, spec, spice
 from .cells import Cell, get_cell_or_reference
 from .kit import ROOT, SuholdError, replace_file
 
@@ -72,8 +72,11 @@ WINDOW = 10e-9        # the state is judged this long after the pulse start
 EDGE = 50e-12         # input ramps
 QLO, QHI = 0.1e-15, 2000e-15
 QCRIT_STEPS = 12      # log bisection over 4.3 decades: the last bracket is 0.25 % wide
-PAPER_QCRIT = 1e-12   # the seed paper's 1 pC: shown beside, never a pass mark
-SHAPES = ((5e-12, 50e-12), (10e-12, 200e-12))   # (tr, tf) of every qcrit table
+# spec.toml proof.strike: the pulse shapes (tr, tf) of every qcrit table, and the paper's 1 pC,
+# shown beside, never a pass mark.
+PAPER_QCRIT = spec.limit("proof.strike", "paper_charge_fC") * 1e-15
+SHAPES = tuple((tr * 1e-12, tf * 1e-12) for tr, tf in spec.limit("proof.strike", "pulses_ps"))
+CORNERS = tuple(spec.limit("proof.strike", "corners"))    # where the strike benches run
 WORKERS = os.cpu_count() or 2
 PROBE_CURRENT = 10e-9
 PROBE_TIME = 1e-6     # 10 pC: moves a floating net of up to 1 pF by 10 V
@@ -475,8 +478,11 @@ def pair_spacings(cell: Cell, pairs: list) -> dict:
     return {(a, b): lvs.spacing_um(regions[a.upper()], regions[b.upper()]) for a, b in pairs}
 
 
-def report_path(kind: str, cell: str, corner: str) -> Path:
-    return ROOT / "reports" / f"{kind}_{cell}_{corner}.tsv"
+REPORTS = ROOT / "reports"
+
+
+def report_path(kind: str, cell: str, corner: str, reports: Path = REPORTS) -> Path:
+    return reports / f"{kind}_{cell}_{corner}.tsv"
 
 
 HEADS = {
@@ -494,14 +500,14 @@ def write_report(kind: str, cell: str, corner: str, rows: list):
     print(f"wrote {path.relative_to(ROOT)}")
 
 
-def read_report(kind: str, cell: str, corner: str):
+def read_report(kind: str, cell: str, corner: str, reports: Path = REPORTS):
     """The rows of reports/<kind>_<cell>_<corner>.tsv as dicts; None if not yet run."""
-    path = report_path(kind, cell, corner)
+    path = report_path(kind, cell, corner, reports)
     if not path.exists():
         return None
     rows = csv.DictReader(path.open(), delimiter="\t")
     if rows.fieldnames != HEADS[kind]:
-        raise SuholdError(f"{path.relative_to(ROOT)}: columns {rows.fieldnames}, not {HEADS[kind]}: "
+        raise SuholdError(f"{path.name}: columns {rows.fieldnames}, not {HEADS[kind]}: "
                           f"rerun python -m suhold qcrit {cell} --corner {corner}")
     return list(rows)
 
@@ -553,7 +559,7 @@ def qcrit_command(args) -> int:
     write_report("floating", cell.name, c.name, float_rows)
     write_report("disturb", cell.name, c.name, disturb_rows)
     from .datasheet import DATASHEET, write_datasheet
-    from .targets import UNMET, write_unmet
+    from .unmet import UNMET, write_unmet
     write_unmet()
     write_datasheet()
     print(f"wrote {UNMET.relative_to(ROOT)} and {DATASHEET.relative_to(ROOT)}")

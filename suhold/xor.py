@@ -4,9 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import spec
 from .layout import KIT_LAYERS, boundary_box, kit_layout, read_cell
 
-XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+XOR_LAYERS = tuple(spec.limit("limit.xor", "layers"))
 ORIENTATIONS = (db.Trans.R0, db.Trans.M0, db.Trans.M90, db.Trans.R180)
 
 

@@ -22,6 +22,7 @@ and fall tables differ most, so that rise read for fall shows):
 - leakage: .op in each `when` state, the nodes a cell leaves floating in hold clamped at the
   level the transparent state wrote (the definition the datasheet states)."""
 import hashlib
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -279,15 +280,39 @@ def _margin(value):
     return max(0.05 * abs(value), 0.002)
 
 
+@dataclass
+class Comparison:
+    """One Liberty figure beside this bench's (None: the bench could not measure it)."""
+    what: str
+    table: float
+    measured: float
+    kind: str       # 'time', 'power', 'cap' or 'leakage': liberty.within's kinds
+
+    def problem(self):
+        if self.measured is None or not liberty.resimulated(self.table, self.measured, self.kind):
+            return f"{self.what}: table {self.table:.6g}, bench {self.measured}"
+        return None
+
+
+def problems(comparisons: list) -> list:
+    return [p for p in (c.problem() for c in comparisons) if p]
+
+
 def check_cell(lib_cell, dut, corner, roles, point_slew, point_load) -> list:
     """Every entry type of one cell's Liberty group against this bench: the problems found,
     one line each (empty: all agree)."""
-    bad = []
+    comparisons, bad = measure_cell(lib_cell, dut, corner, roles, point_slew, point_load)
+    return bad + problems(comparisons)
+
+
+def measure_cell(lib_cell, dut, corner, roles, point_slew, point_load) -> tuple:
+    """The bench's figures beside the Liberty's ([Comparison]), and the problems of the
+    constraint and pulse-width checks, which are verdicts of runs just past each table value."""
+    bad, comparisons = [], []
     q, d, g = roles["output"], roles["data"], roles["enable"]
 
     def compare(what, table, measured, kind):
-        if measured is None or not liberty.resimulated(table, measured, kind):
-            bad.append(f"{what}: table {table:.6g}, bench {measured}")
+        comparisons.append(Comparison(what, float(table), measured, kind))
 
     # arcs
     for t in lib_cell.one("pin", q).all("timing"):
@@ -354,4 +379,4 @@ def check_cell(lib_cell, dut, corner, roles, point_slew, point_load) -> list:
         cond = dict((c.lstrip("!"), 0 if c.startswith("!") else 1) for c in grp.get("when").split("&"))
         compare(f"leakage when {grp.get('when')}", float(grp.get("value")),
                 leakage(dut, corner, roles, (cond[d], cond[g], cond[q])), "leakage")
-    return bad
+    return comparisons, bad

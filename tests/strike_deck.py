@@ -1,4 +1,4 @@
-"""The tests' own strike bench: ngspice decks written here from the issue's definitions, apart
+"""The tests' own strike bench: ngspice decks written here from the definitions the datasheet states, apart
 from suhold.strike, so that every committed strike figure is checked by a second bench. It
 shares with suhold only the extracted netlist (suhold.spice.dut), the cell's roles (cell.toml)
 and the kit's models.
@@ -23,7 +23,7 @@ from suhold.kit import kit_path
 T_HOLD_EDGE = 1.0e-9     # the enable goes to its hold level
 T_DATA_FLIP = 1.5e-9     # D goes to the value opposite the one held
 T_HIT = 2.5e-9           # the disturbance starts
-WINDOW = 10e-9           # the issue's window (suhold states 10 ns)
+WINDOW = 10e-9           # the window the datasheet states
 RAMP = 50e-12
 PULSE_POINTS = 400
 STRIKE_OPTIONS = "reltol=1e-5 trtol=1"

@@ -39,6 +39,26 @@ def test_block_figures(run):
     assert run.step("sta").data["ours"] == run.stats["ours"]
 
 
+@pytest.mark.parametrize("corner", block.CORNERS)
+@pytest.mark.parametrize("kind", ["max", "min"])
+@pytest.mark.parametrize("slack, caught", [(-0.001, True), (0.001, False)])
+def test_sta_one_corner_just_past_zero_slack(corner, kind, slack, caught):
+    """The STA verdict over the corners, setup (max) and hold (min): one worst slack 1 ps below
+    the limit fails naming its corner and check while the rest (0.5 ns) pass; 1 ps above passes.
+    The verdict's other terms: a corner's slack table missing, no instance of ours, an untimed
+    latch."""
+    worst = {(c, k): 0.5 for c in block.CORNERS for k in ("max", "min")}
+    worst[(corner, kind)] = block.SLACK_LIMIT + slack
+    name = {"max": "setup", "min": "hold"}[kind]
+    want = [f"{corner} {name} slack {worst[(corner, kind)]:.3f} ns, below {block.SLACK_LIMIT:g} ns"]
+    assert block.sta_problems(worst, 3, []) == (want if caught else [])
+    del worst[(corner, kind)]
+    assert block.sta_problems(worst, 3, []) == [f"slack tables missing ({sorted(worst)})"]
+    full = {(c, k): 0.5 for c in block.CORNERS for k in ("max", "min")}
+    assert block.sta_problems(full, 0, []) == ["none of our instances found"]
+    assert block.sta_problems(full, 3, ["u1@typ"]) == ["latch without a timed path to D or through Q: u1@typ"]
+
+
 def _swap_d_gate(netlist_text):
     """Swaps the D and GATE nets of the first su_dynlat_1 instance of a routed netlist."""
     m = re.search(r"\bsu_dynlat_1\s+(\S+)\s*\((.*?)\);", netlist_text, re.S)

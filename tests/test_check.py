@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from helpers import add_label, cut, erase_labels, load, lvs_misses, save, shapes, um_box
-from suhold import drc, lef, sim, spice, xor
+from suhold import check, drc, lef, sim, spice, xor
 from suhold.cells import all_cells, get_cell, parse_cdl
 from suhold.kit import ROOT, SuholdError
 from suhold.layout import build_gds, kit_layout
@@ -23,12 +23,18 @@ def gds(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", [c.name for c in all_cells()])
 def test_check_command_passes_every_step(cell):
+    """Every step passes, and the committed check report (the evidence that the cell is
+    signed off) is what the run writes."""
+    report = check.report_path(cell)
+    committed = report.read_text() if report.exists() else None
     proc = subprocess.run([sys.executable, "-m", "suhold", "check", cell], cwd=ROOT,
                           capture_output=True, text=True)
     print(proc.stdout, proc.stderr)
     assert proc.returncode == 0
-    steps = [l for l in proc.stdout.splitlines() if l.startswith("PASS")]
-    assert len(steps) == 9 + len(spice.CORNERS) and not [l for l in proc.stdout.splitlines() if l.startswith("FAIL")]
+    assert check.report_misses(cell) == []
+    assert len(report.read_text().splitlines()) == len(check.step_names())
+    assert not [l for l in proc.stdout.splitlines() if l.startswith("FAIL")]
+    assert report.read_text() == committed, f"the committed {report.name} is not what check writes"
 
 
 def test_check_unknown_cell_is_one_error_line():
@@ -161,6 +167,36 @@ def test_xor_finds_a_copied_kit_cell(tmp_path):
     assert any(f.startswith("sg13g2_dlhq_1") for f in found)
 
 
+@pytest.mark.parametrize("layer", xor.XOR_LAYERS)
+@pytest.mark.parametrize("side", ["added", "cut"])
+def test_xor_one_layer_off_by_one_shape(tmp_path, layer, side):
+    """A copy of a kit cell is found equal to it; with a 1 nm square added to, or cut from, one
+    of the XOR layers alone (the others as the kit's), it is not: every layer is compared."""
+    kit = kit_layout()
+    out = db.Layout()
+    copy = out.create_cell("su_copied_1")
+    copy.copy_tree(kit.cell("sg13g2_dlhq_1"))
+    equal = lambda: any(f.startswith("sg13g2_dlhq_1 (") for f in
+                        xor.equal_kit_cells(save(out, tmp_path / "copy.gds"), "su_copied_1"))
+    assert equal()
+    shapes_ = shapes(out, copy, layer)
+    region = db.Region(shapes_).merged()
+    if side == "added":
+        b = region.bbox()
+        square = db.Box(b.right + 500, b.top + 500, b.right + 501, b.top + 501)
+        changed = region + db.Region(square)
+    else:
+        corner = next(p for poly in region.each() for p in poly.each_point_hull())
+        square = next(sq for dx, dy in ((0, 0), (-1, 0), (0, -1), (-1, -1))
+                      if (sq := db.Box(corner.x + dx, corner.y + dy, corner.x + dx + 1, corner.y + dy + 1))
+                      and (region & db.Region(sq)).area() == 1)
+        changed = region - db.Region(square)
+    assert (changed ^ region).area() == 1
+    shapes_.clear()
+    shapes_.insert(changed)
+    assert not equal(), f"{layer} {side}"
+
+
 def test_xor_finds_nothing_equal_to_ours(gds):
     assert xor.equal_kit_cells(gds, CELL) == []
 
@@ -178,6 +214,60 @@ def test_lef_check_catches_a_pin_moved_off_its_shape(gds, tmp_path):
     moved.write_text("\n".join(lines))
     assert lef.check_lef(cell, moved, gds) == [f"{CELL}: LEF pin D does not lie on its Metal1.pin shapes"]
     assert lef.check_lef(cell, lef.LEF_DIR / f"{CELL}.lef", gds) == []
+
+
+@pytest.mark.parametrize("pin", ["D", "GATE", "Q", "VDD", "VSS"])
+@pytest.mark.parametrize("grow", [1, -1])
+def test_lef_one_pin_off_by_one_nanometre(gds, tmp_path, pin, grow):
+    """The lowest rectangle of one pin 1 nm lower (wider than its shape) or 1 nm higher
+    (narrower): the LEF check names that pin alone, the others still lie on their shapes."""
+    cell = get_cell(CELL)
+    lines = lef.lef_text(cell, gds).splitlines()
+    i = lines.index(f"  PIN {pin}")
+    end = lines.index(f"  END {pin}", i)
+    rects = [k for k in range(i, end) if lines[k].strip().startswith("RECT")]
+    j = min(rects, key=lambda k: float(lines[k].split()[2]))
+    x1, y1, x2, y2 = (float(v) for v in lines[j].split()[1:5])
+    lines[j] = f"        RECT {x1:g} {y1 - grow * 0.001:.3f} {x2:g} {y2:g} ;"
+    moved = tmp_path / "moved.lef"
+    moved.write_text("\n".join(lines))
+    assert lef.check_lef(cell, moved, gds) == [f"{CELL}: LEF pin {pin} does not lie on its Metal1.pin shapes"]
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    """su_dynlat_1's vectors and its model's outputs."""
+    cell = get_cell(CELL)
+    vecs = sim.vectors(cell)
+    return cell, vecs, sim.model_outputs(cell, vecs, tmp_path_factory.mktemp("model"))
+
+
+def _rails(want, vdd):
+    """Output voltages exactly at the model's rails (0 V where the model is x)."""
+    return [[vdd if w else 0.0 for w in row] for row in want]
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+@pytest.mark.parametrize("expected, offset, caught", [(0, 0.001, True), (1, -0.001, True),
+                                                      (0, -0.001, False), (1, 0.001, False)])
+def test_model_simulation_one_corner_just_past_half_vdd(model, corner, expected, offset, caught):
+    """The verdict over the three corners with one output sample of one corner 1 mV from VDD/2:
+    past it against the model (a 0 expected and read high, a 1 expected and read low) fails at
+    that corner alone, naming the period; on the model's side it passes. The second term: a
+    model defined in fewer than half the samples fails at every corner, in exactly half passes."""
+    cell, vecs, want = model
+    k = next(k for k, row in enumerate(want) if row[0] == expected)
+    volts = {c: _rails(want, spice.corner(c).vdd) for c in spice.CORNERS}
+    volts[corner][k][0] = spice.corner(corner).vdd / 2 + offset
+    bad = sim.mismatches_by_corner(cell, vecs, want, volts)
+    assert {c: len(b) for c, b in bad.items()} == {c: int(caught and c == corner) for c in spice.CORNERS}, bad
+    if caught:
+        assert bad[corner][0].startswith(f"period {k} "), bad
+    for undefined, fails in ((len(want) // 2, False), (len(want) // 2 + 1, True)):
+        partial = [[None] if i < undefined else row for i, row in enumerate(want)]
+        rails = {c: _rails(partial, spice.corner(c).vdd) for c in spice.CORNERS}
+        bad = sim.mismatches_by_corner(cell, vecs, partial, rails)
+        assert all(any("samples are defined" in b for b in lines) == fails for lines in bad.values()), bad
 
 
 @pytest.mark.parametrize("text, why", [

@@ -47,17 +47,18 @@ def count_tables(lib):
     return found
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_matches_a_fresh_run(fresh, corner):
-    lib = committed(corner)
-    # every latch: 4 delay and 4 transition tables, 4 constraint tables, a pulse-width table,
-    # 4 output energy tables and 2 x 2 x 2 input energy tables
-    for cell in lib.all("cell"):
-        n = {k: v for (c, k), v in count_tables(lib).items() if c == cell.name}
-        assert n == {"cell_rise": 2, "cell_fall": 2, "rise_transition": 2, "fall_transition": 2,
-                     "rise_constraint": 3, "fall_constraint": 2, "rise_power": 6, "fall_power": 6}, n
-        assert len(cell.all("leakage_power")) == len(bench.LEAK_STATES)
-    assert liberty.compare(lib, fresh[corner][0]) == []
+def test_committed_liberty_matches_a_fresh_run(fresh):
+    """At every corner, every latch: 4 delay and 4 transition tables, 4 constraint tables, a
+    pulse-width table, 4 output energy tables and 2 x 2 x 2 input energy tables, a leakage per
+    state; and every figure within the regeneration gate of the fresh run."""
+    for corner in CORNERS:
+        lib = committed(corner)
+        for cell in lib.all("cell"):
+            n = {k: v for (c, k), v in count_tables(lib).items() if c == cell.name}
+            assert n == {"cell_rise": 2, "cell_fall": 2, "rise_transition": 2, "fall_transition": 2,
+                         "rise_constraint": 3, "fall_constraint": 2, "rise_power": 6, "fall_power": 6}, (corner, n)
+            assert len(cell.all("leakage_power")) == len(bench.LEAK_STATES)
+    assert liberty.compare_corners({c: committed(c) for c in CORNERS}, {c: fresh[c][0] for c in CORNERS}) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -82,35 +83,46 @@ def _table_text_edit(text, cell, related, kind, factor=None, delta=None):
     return text[:m.start(1)] + f"{new:.7g}" + text[m.end(1):], old, new
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("how, change, caught", [
-    ("factor", 1.011, True), ("factor", 0.989, True), ("factor", 1.009, False), ("factor", 0.991, False),
-    ("delta", 0.0006, True), ("delta", -0.0006, True), ("delta", 0.0004, False), ("delta", -0.0004, False)])
-def test_regeneration_gate_just_past_its_limits(tmp_path, how, change, caught):
-    """1 % or 0.5 ps, the larger: a copy of the committed typ Liberty with one delay changed
-    by 1.1 % (a delay above 50 ps, where 1 % is the larger) or by 0.6 ps (one below 50 ps,
-    where 0.5 ps is) fails against the committed file; by 0.9 % or 0.4 ps it passes."""
-    text = liberty.lib_path("typ").read_text()
+    ("factor", 1 + 1.1 * bench.REGEN_REL, True), ("factor", 1 - 1.1 * bench.REGEN_REL, True),
+    ("factor", 1 + 0.9 * bench.REGEN_REL, False), ("factor", 1 - 0.9 * bench.REGEN_REL, False),
+    ("delta", 1.2 * bench.REGEN_TIME, True), ("delta", -1.2 * bench.REGEN_TIME, True),
+    ("delta", 0.8 * bench.REGEN_TIME, False), ("delta", -0.8 * bench.REGEN_TIME, False)])
+def test_regeneration_one_corner_just_past_its_limit(corner, how, change, caught):
+    """1 % or 0.5 ps, the larger (the specification's limit.liberty-regeneration), over the three
+    corners: the committed files against copies in which one figure of one corner moved by 1.1
+    times the relative limit (1.1 %; a delay above 50 ps, where 1 % is the larger) or 1.2 times
+    the absolute one (0.6 ps; one below 50 ps), either way, fail on that figure of that corner
+    alone; by 0.9 and 0.8 times (0.9 %, 0.4 ps) nothing fails."""
+    text = liberty.lib_path(corner).read_text()
     if how == "factor":
         edited, old, _ = _table_text_edit(text, "su_sehlat_1", "GATE", "cell_rise", factor=change)
         assert old > 0.05
     else:
         edited, old, _ = _table_text_edit(text, "su_dynlat_1", "D", "rise_transition", delta=change)
         assert old < 0.05
-    bad = liberty.compare(liberty.parse(edited), committed("typ"))
-    assert len(bad) == (1 if caught else 0), bad
+    fresh = {c: liberty.parse(edited) if c == corner else committed(c) for c in CORNERS}
+    bad = liberty.compare_corners({c: committed(c) for c in CORNERS}, fresh)
+    if caught:
+        cell, pin = ("su_sehlat_1", "cell_rise") if how == "factor" else ("su_dynlat_1", "rise_transition")
+        assert len(bad) == 1 and bad[0].startswith(f"{corner}: ") and cell in bad[0] and pin in bad[0], bad
+    else:
+        assert bad == []
 
 
 @pytest.mark.parametrize("kind, table, measured, ok", [
-    ("time", 0.3, 0.3 * 1.055, False), ("time", 0.3, 0.3 / 1.055, False),
-    ("time", 0.3, 0.3 * 1.045, True), ("time", 0.3, 0.3 / 1.045, True),
-    ("time", 0.02, 0.0224, False), ("time", 0.02, 0.0176, False),
-    ("time", 0.02, 0.0216, True), ("time", 0.02, 0.0184, True),
-    ("power", 0.003, 0.0036, False), ("power", 0.003, 0.0024, False),
-    ("power", 0.003, 0.0034, True), ("power", 0.003, 0.0026, True),
-    ("cap", 0.003, 0.003 * 1.055, False), ("cap", 0.003, 0.003 * 1.045, True)])
+    ("time", 0.3, 0.3 * (1 + 1.1 * bench.RESIM_REL), False), ("time", 0.3, 0.3 / (1 + 1.1 * bench.RESIM_REL), False),
+    ("time", 0.3, 0.3 * (1 + 0.9 * bench.RESIM_REL), True), ("time", 0.3, 0.3 / (1 + 0.9 * bench.RESIM_REL), True),
+    ("time", 0.02, 0.02 + 1.2 * bench.RESIM_TIME, False), ("time", 0.02, 0.02 - 1.2 * bench.RESIM_TIME, False),
+    ("time", 0.02, 0.02 + 0.8 * bench.RESIM_TIME, True), ("time", 0.02, 0.02 - 0.8 * bench.RESIM_TIME, True),
+    ("power", 0.003, 0.003 + 1.2 * bench.RESIM_ENERGY, False), ("power", 0.003, 0.003 - 1.2 * bench.RESIM_ENERGY, False),
+    ("power", 0.003, 0.003 + 0.8 * bench.RESIM_ENERGY, True), ("power", 0.003, 0.003 - 0.8 * bench.RESIM_ENERGY, True),
+    ("cap", 0.003, 0.003 * (1 + 1.1 * bench.RESIM_REL), False), ("cap", 0.003, 0.003 * (1 + 0.9 * bench.RESIM_REL), True)])
 def test_resimulation_gate_just_past_its_limits(kind, table, measured, ok):
-    """5 % or 2 ps (energy: 0.5 fJ), the larger: 5.5 % and 2.4 ps (0.6 fJ) fail, 4.5 % and
-    1.6 ps (0.4 fJ) pass, on either side."""
+    """5 % or 2 ps (energy: 0.5 fJ), the larger (limit.resimulation): 1.1 times the relative
+    limit and 1.2 times the absolute ones (5.5 %, 2.4 ps, 0.6 fJ) fail, 0.9 and 0.8 times (4.5 %,
+    1.6 ps, 0.4 fJ) pass, on either side."""
     assert liberty.resimulated(table, measured, kind) == ok
 
 
@@ -154,7 +166,7 @@ def test_tools_read_every_liberty_without_warning(tmp_path):
 
 
 def test_reader_on_the_kit_liberty():
-    """KIT-NOTES: sg13g2_dlhq_1 CK-Q typ at 10 fF and 96.6 ps reads [211/218] ps in the kit's Liberty."""
+    """"Facts about the kit's tools", section "Kit reference figures": sg13g2_dlhq_1 CK-Q typ at 10 fF and 96.6 ps reads [211/218] ps in the kit's Liberty."""
     from suhold.datasheet import kit_lib
     lib = kit_lib(spice.corner("typ"))
     cell = lib.one("cell", "sg13g2_dlhq_1")

@@ -58,6 +58,68 @@ def test_retention_agrees_with_the_bench(name, corner):
 NAME, CORNER = "su_dynlat_1", "typ"
 
 
+# ---- one item just past the gate while the rest pass ----------------------------------------
+
+def _comparisons(corner):
+    """su_dynlat_1's figures at one corner beside the bench's (the decks run once a session)."""
+    return liberty_bench.measure_cell(committed(corner).one("cell", NAME), dut(NAME), spice.corner(corner),
+                                      get_cell(NAME).meta, bench.POINT_SLEW, bench.POINT_LOAD)[0]
+
+
+def _planted(corner, pick, value):
+    """The problems over the three corners with the picked comparison of one corner given the
+    table value value(measured); each problem led by its corner."""
+    out = []
+    for c in spice.CORNERS:
+        comps = _comparisons(c)
+        hit = [k for k, cmp in enumerate(comps) if pick(cmp)]
+        assert len(hit) == 1, [cmp.what for cmp in comps]
+        if c == corner:
+            comps = list(comps)
+            cmp = comps[hit[0]]
+            comps[hit[0]] = liberty_bench.Comparison(cmp.what, value(cmp.measured), cmp.measured, cmp.kind)
+            picked = cmp
+        out += [f"{c}: {p}" for p in liberty_bench.problems(comps)]
+    return out, picked
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+@pytest.mark.parametrize("term, change, caught", [
+    ("relative", 1 + 1.1 * bench.RESIM_REL, True), ("relative", 1 / (1 + 1.1 * bench.RESIM_REL), True),
+    ("relative", 1 + 0.9 * bench.RESIM_REL, False), ("relative", 1 / (1 + 0.9 * bench.RESIM_REL), False),
+    ("absolute", 1.2 * bench.RESIM_TIME, True), ("absolute", -1.2 * bench.RESIM_TIME, True),
+    ("absolute", 0.8 * bench.RESIM_TIME, False), ("absolute", -0.8 * bench.RESIM_TIME, False)])
+def test_resimulation_one_corner_just_past_its_limit(corner, term, change, caught):
+    """5 % or 2 ps, the larger (the specification's limit.resimulation), over the three corners:
+    D->Q cell_fall (above 40 ps, where 5 % is the larger: the relative term) 1.1 times the
+    relative limit above or below the bench's value (5.5 %), or GATE->Q fall_transition (below
+    40 ps: the absolute term) 1.2 times the absolute limit off (2.4 ps), fails at that corner
+    alone and names the entry; 0.9 and 0.8 times (4.5 %, 1.6 ps) pass everywhere."""
+    if term == "relative":
+        pick = lambda c: "from D combinational" in c.what and " cell_fall " in c.what
+        value = lambda m: m * change
+    else:
+        pick = lambda c: "from GATE rising_edge" in c.what and " fall_transition " in c.what
+        value = lambda m: m + change
+    bad, picked = _planted(corner, pick, value)
+    assert (picked.measured > 0.04) == (term == "relative"), picked
+    assert bad == ([f"{corner}: {picked.what}: table {value(picked.measured):.6g}, bench {picked.measured}"]
+                   if caught else []), bad
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+@pytest.mark.parametrize("pin", ["D rise", "D fall", "GATE rise", "GATE fall"])
+@pytest.mark.parametrize("factor, caught", [(1 + 1.1 * bench.RESIM_REL, True), (1 / (1 + 1.1 * bench.RESIM_REL), True),
+                                            (1 + 0.9 * bench.RESIM_REL, False), (1 / (1 + 0.9 * bench.RESIM_REL), False)])
+def test_pin_capacitance_one_pin_just_past_its_limit(corner, pin, factor, caught):
+    """Pin capacitance is relative only (5 %): one pin's one edge at one corner 1.1 times the
+    limit (5.5 %) above or below the bench fails naming that pin and corner while the other pins
+    and corners pass; 0.9 times (4.5 %) passes."""
+    bad, picked = _planted(corner, lambda c: c.what == f"{pin}_capacitance", lambda m: m * factor)
+    assert bad == ([f"{corner}: {pin}_capacitance: table {picked.measured * factor:.6g}, bench {picked.measured}"]
+                   if caught else []), bad
+
+
 def _cell(lib):
     return lib.one("cell", NAME)
 

@@ -1,5 +1,5 @@
 """The strike model: polarity by diffusion, the command line, each verdict's limit from both
-sides, the issue's figures as constants, and damage the model must catch."""
+sides, and damage the model must catch (its constants are the specification's: test_spec.py)."""
 import re
 import subprocess
 import sys
@@ -23,16 +23,6 @@ def verdicts(out):
     """{(held, direction): 'UPSET' | 'GLITCH' | 'held'} from the strike command's lines."""
     return {(int(h), d): v.split(":")[0].split()[0]
             for h, d, v in re.findall(r"^\s+held ([01]), struck (up|down): Q ends at \S+ V: (.*)$", out, re.M)}
-
-
-def test_constants_are_the_issues():
-    """Issue 6: up to 2 pC, 5/50 and 10/200 ps pulses, the paper's 1 pC beside; su_sehlat_1's
-    target: no upset below 2 pC."""
-    assert strike.QHI == pytest.approx(2e-12)
-    assert strike.SHAPES == ((5e-12, 50e-12), (10e-12, 200e-12))
-    assert strike.PAPER_QCRIT == pytest.approx(1e-12)
-    assert get_cell(SEH).meta["targets"]["qcrit_hold_fC"] == 2000
-    assert strike.WINDOW == pytest.approx(10e-9)      # the window the datasheet states
 
 
 def test_polarity_of_the_hardened_latch():

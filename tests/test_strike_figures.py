@@ -18,12 +18,12 @@ import pytest
 
 import strike_deck
 from helpers import extracted as dut
-from suhold import datasheet, lvs, spice
+from suhold import datasheet, lvs, spice, strike
 from suhold.cells import all_cells, get_cell_or_reference, references
 from suhold.kit import ROOT
 
 NAMES = [c.name for c in all_cells()] + references()
-CASES = [(n, c) for n in NAMES for c in ("typ", "slow")]
+CASES = [(n, c) for n in NAMES for c in strike.CORNERS]
 QMAX = 2000e-15
 PROBE_CURRENT, PROBE_TIME = 10e-9, 1e-6
 WORKERS = os.cpu_count() or 2
@@ -144,7 +144,7 @@ class Diffusions:
 @pytest.mark.parametrize("name", NAMES)
 def test_pair_spacing(name, tmp_path):
     found = Diffusions(name, tmp_path)
-    for corner in ("typ", "slow"):
+    for corner in strike.CORNERS:
         for r in rows("pairs", name, corner):
             assert found.spacing_agrees(r["node_a"], r["node_b"], float(r["spacing_um"])), (name, corner, r)
 
@@ -198,7 +198,8 @@ def test_tolerated_disturbance(name, corner):
 
 
 def test_the_hardened_latch_is_disturbed_on_its_weak_nodes():
-    """The issue asks for PDH held up and NDH held down at slow."""
+    """The tolerated disturbance covers PDH held up and NDH held down at slow: the nodes that
+    float in hold, where the seed paper (section "Existing system") places the defect."""
     got = {(r["node"], r["direction"]) for r in rows("disturb", "su_sehlat_1", "slow")}
     assert {("PDH", "up"), ("NDH", "down")} <= got
 
@@ -229,9 +230,9 @@ def test_datasheet_carries_the_reports(name):
     assert "\n".join(datasheet._strike(name, get_cell_or_reference(name).meta.get("reference"))) in text
 
 
-def test_the_test_bench_reproduces_kit_notes():
-    """The test bench itself against a figure measured apart from this project: KIT-NOTES gives
-    8.6 fC (Q=1) for sg13g2_dlhq_1's qint, typ, 5/50 ps, on the kit CDL with D kept."""
+def test_the_test_bench_reproduces_the_kit_reference_charge():
+    """The test bench itself against a figure measured apart from this project: "Facts about the
+    kit's tools", section "Kit reference figures", gives 8.6 fC (Q=1) for sg13g2_dlhq_1's qint, typ, 5/50 ps, on the kit CDL with D kept."""
     assert strike_deck.table_charge(strike_deck.pulse_table(1e-15, 5e-12, 50e-12)) == pytest.approx(1e-15, rel=2e-3)
     cdl = spice.dut(get_cell_or_reference("sg13g2_dlhq_1"), "cdl")
     c = spice.corner("typ")

@@ -1,5 +1,6 @@
-* su_sehlat_1: soft-error-hardened (SEH) latch after the seed paper 000_37d9a149c331e179.txt
-* (Fig. 2, "SEH latch"). Q follows D while GATE = 1, holds while GATE = 0.
+* su_sehlat_1: soft-error-hardened (SEH) latch after "Design of Single-Event Tolerant Latches
+* in CMOS Technology for Enhanced Scan Delay Testing", section "Existing system" (Fig. 2, SEH
+* latch). Q follows D while GATE = 1, holds while GATE = 0.
 * Hand-written schematic, not extracted. Device names keep the paper's (P1..P4, N1..N4);
 * a device drawn as several fingers is written as one card per finger (MP4a, MP4b, ...).
 *

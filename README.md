@@ -5,9 +5,14 @@ enhanced-scan latches and flip-flops and dynamic cells that drop into `sg13g2_st
 Cells so far, each from its rule table to the routed block with every sign-off step in CI:
 
 - `su_dynlat_1`: the plain dynamic latch (the latch the enhanced-scan slave becomes in shift).
-- `su_sehlat_1`: the soft-error-hardened (SEH) latch of the seed paper: PDH touches only PMOS
-  diffusion and NDH only NMOS diffusion, so that a strike pushes PDH only up and NDH only down.
-  Its CDL lists each reading of the paper's garbled text; its layout recipe the routing plan.
+- `su_sehlat_1`: the soft-error-hardened (SEH) latch of "Design of Single-Event Tolerant
+  Latches in CMOS Technology for Enhanced Scan Delay Testing" (section "Existing system"): PDH
+  touches only PMOS diffusion and NDH only NMOS diffusion, so that a strike pushes PDH only up
+  and NDH only down. Its CDL lists each reading of the paper's garbled text; its layout recipe
+  the routing plan.
+
+The specification (`spec.toml`, rendered in `SPEC.md`) holds every cell still to come, and
+`reports/unmet.md` everything of it not yet built or met.
 
 ## On a fresh machine
 
@@ -29,11 +34,19 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
     python -m suhold char --corner typ           # Liberty, retention, Verilog specify, datasheet, unmet list, cost
                                                  # (also --corner slow, --corner fast; make char runs all three)
     make block                                   # ORFS block, merged-GDS DRC and LVS, OpenSTA, gate-level sim
+    python -m suhold unmet                       # reports/unmet.md: every row of the specification not yet
+                                                 # built or met; and SPEC.md
 
 ## Where things are
 
+- `spec.toml`: the specification, rendered in `SPEC.md`. Every cell of both releases (kind, pins,
+  release, reference kit cell, row or test-only), every proof, every fault that must be caught
+  (with the tests that catch it), every sign-off limit, every design target and the planted
+  single-item cases, each with its value and its source (a document by title and section, or
+  the library standard). The drivers and the tests read their limits there and nowhere else.
 - `cells/<cell>/`: everything of one cell: hand CDL (`<cell>.cdl`), layout recipe (`layout.rb`),
-  Verilog model (`<cell>.v`) and `cell.toml` (what the drivers need beyond those).
+  Verilog model (`<cell>.v`) and `cell.toml` (what the drivers need beyond those and its row of
+  the specification).
 - `macros/`: `su_cell.rb` (the drawing macro), `suhold_draw.rb` (shared drawing code and the
   template), `sg13g2_rules.tsv` (the rule table; each value names the kit rule it comes from),
   `su_template.drc` (the project's own Ruby DRC deck).
@@ -49,15 +62,18 @@ A test that finds no ihp-sg13g2 kit fails with the word `nokit`.
   spacing and critical charge struck together; `floating_`: nets left floating in hold;
   `disturb_`: how long a storage node may be held at a rail), retention per cell and corner
   (`char`), the kit reference cell on our bench (`reference/`), `char_cost.md`, the block
-  report, and `unmet.md`, the one list of unmet figures that CI prints. `char` writes it from the `[targets]` of each
-  `cell.toml` (the figures an issue set) measured on the fresh Liberty; the datasheet shows every
-  target, met or not.
+  report, and `unmet.md`, the one list that CI prints: every row of the specification not yet
+  built (a cell without its folder, a passing check report, its Liberty at every corner or its
+  place in the routed block; a proof, fault or limit whose tests are missing or did not pass, or
+  whose cells are not built) or not met (a design target, with its limit and measured figure).
+  It is computed from that evidence, never typed; `unmet`, `char` and `qcrit` write it, and CI
+  prints it with the outcomes of its own test run. No release is cut while it holds a row.
 - `block/`: the block for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere.
 
-Corners: typ = `mos_tt`, 1.2 V, 25 C; slow = `mos_ss`, 1.08 V, 125 C; fast = `mos_ff`, 1.32 V,
--40 C (the kit's three 1.2 V-family Liberty files). The strike benches (`strike`, `qcrit`) run
-at typ and slow.
+Corners (spec.toml): typ = `mos_tt`, 1.2 V, 25 C; slow = `mos_ss`, 1.08 V, 125 C; fast =
+`mos_ff`, 1.32 V, -40 C (the kit's three 1.2 V-family Liberty files). The strike benches
+(`strike`, `qcrit`) run at typ and slow.
 
 ## What the Liberty files carry
 

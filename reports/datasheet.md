@@ -1,7 +1,7 @@
 # Suhold datasheet
 
 Written by `python -m suhold char`; do not edit. Corners: typ = mos_tt, 1.2 V, 25 C; slow = mos_ss, 1.08 V, 125 C; fast = mos_ff, 1.32 V, -40 C. Figures at input slew 96.6 ps (20-80 %, linear ramp), load 10 fF, delays 50 % to 50 %, transitions 20-80 %. Setup, hold and the minimum GATE high pulse are interpolated at 96.6 ps in their tables (index 0.0186, 0.51636, 1.263, 2.5074 ns), as in the kit's; each table value is the passing side of a search whose last bracket is narrower than max(0.2 ps, 0.2 %), passing meaning Q within 10 % of its rail and the storage node (cell.toml storage_node) within 10 % of a rail, 3 ns after the last edge.
-Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q, KIT-NOTES). Kit Liberty: its tables interpolated at the same point.
+Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q: "Facts about the kit's tools", section "Magic extraction and netgen"). Kit Liberty: its tables interpolated at the same point.
 Internal energy: what VDD delivers from the input edge until the next event, less the static power over that time and, when Q rises, less load x VDD^2 (the load's switching energy, which a power tool adds itself), as the kit's tables count it.
 Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; in hold the nodes a cell leaves floating (cell.toml hold_nodes) are clamped at the level they were written to and the clamps' power counted. Pin capacitance: the charge an input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).
 
@@ -27,10 +27,10 @@ Plain dynamic latch: Q follows D while GATE = 1, holds on node S while GATE = 0
 | pin capacitance D (fF) | 3.07 | 2.97 | 3.19 | 2.80 | 2.65 | 2.95 | 2.28 | 2.13 | 2.47 |
 | pin capacitance GATE (fF) | 5.77 | 5.51 | 6.07 | 3.22 | 3.06 | 3.40 | 2.28 | 2.13 | 2.48 |
 
-Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):
-- typ: this bench 204/207, KIT-NOTES 204/207
-- slow: this bench 304/311, KIT-NOTES 304/312
-- fast: this bench 140/145, KIT-NOTES none
+Sanity check of the bench on the kit netlist (CK-Q rise/fall ps; the kit reference figures of "Facts about the kit's tools", section "Kit reference figures"):
+- typ: this bench 204/207, kit reference figures 204/207
+- slow: this bench 304/311, kit reference figures 304/312
+- fast: this bench 140/145, kit reference figures none
 
 Hold-state leakage: su_dynlat_1 leaves S floating in hold; the hold states' leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which the node has drifted and the cell draws more (or has lost its state). Retention, by corner (written by `python -m suhold char`):
 
@@ -38,7 +38,7 @@ Hold-state leakage: su_dynlat_1 leaves S floating in hold; the hold states' leak
 - slow: su_dynlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): 10.4 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 - fast: su_dynlat_1 retention at fast (mos_ff, 1.32 V, -40 C, pex netlist): 269 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 
-Targets: none set for su_dynlat_1.
+Targets: the specification sets none for su_dynlat_1.
 
 ### Sign-off (su_dynlat_1; filled by `python -m suhold check`)
 
@@ -178,10 +178,10 @@ Soft-error-hardened latch: Q follows D while GATE = 1, holds on PDH/NDH/DH while
 | pin capacitance D (fF) | 4.50 | 4.31 | 4.71 | 2.80 | 2.65 | 2.95 | 2.28 | 2.13 | 2.47 |
 | pin capacitance GATE (fF) | 9.40 | 9.00 | 9.83 | 3.22 | 3.06 | 3.40 | 2.28 | 2.13 | 2.48 |
 
-Sanity check of the bench on the kit netlist (KIT-NOTES reference table, CK-Q rise/fall ps):
-- typ: this bench 204/207, KIT-NOTES 204/207
-- slow: this bench 304/311, KIT-NOTES 304/312
-- fast: this bench 140/145, KIT-NOTES none
+Sanity check of the bench on the kit netlist (CK-Q rise/fall ps; the kit reference figures of "Facts about the kit's tools", section "Kit reference figures"):
+- typ: this bench 204/207, kit reference figures 204/207
+- slow: this bench 304/311, kit reference figures 304/312
+- fast: this bench 140/145, kit reference figures none
 
 Hold-state leakage: su_sehlat_1 leaves PDH, NDH floating in hold; the hold states' leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which the node has drifted and the cell draws more (or has lost its state). Retention, by corner (written by `python -m suhold char`):
 
@@ -189,13 +189,13 @@ Hold-state leakage: su_sehlat_1 leaves PDH, NDH floating in hold; the hold state
 - slow: su_sehlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 - fast: su_sehlat_1 retention at fast (mos_ff, 1.32 V, -40 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 
-| target | limit | measured | |
+| target (spec row) | limit | measured | |
 |---|---|---|---|
-| CK-Q rise, extracted, typ | <= 330.2 ps (1.3 x sg13g2_dlhq_1 extracted 254 ps) | 299.1 ps | met |
-| CK-Q fall, extracted, typ | <= 344.5 ps (1.3 x sg13g2_dlhq_1 extracted 265 ps) | 289.9 ps | met |
-| area | <= 49.4 um2 (1.6 x sg13g2_dlhq_1 30.84 um2) | 39.9 um2 | met |
-| smallest upset charge in hold, any internal node, 5/50 ps, typ | >= 2000.0 fC (issue 6: no upset up to 2 pC) | 34.0 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
-| smallest upset charge in hold, any internal node, 5/50 ps, slow | >= 2000.0 fC (issue 6: no upset up to 2 pC) | 24.7 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
+| GATE->Q (CK-Q) rise at typ, datasheet point, extracted (target.su_sehlat_1.ckq-rise) | <= 1.3 x 254 ps = 330.2 ps (sg13g2_dlhq_1 extracted GATE->Q rise at typ: Facts about the kit's tools, as measured on kit cells, section "Kit reference figures") | 299.1 ps | met |
+| GATE->Q (CK-Q) fall at typ, datasheet point, extracted (target.su_sehlat_1.ckq-fall) | <= 1.3 x 265 ps = 344.5 ps (sg13g2_dlhq_1 extracted GATE->Q fall at typ: Facts about the kit's tools, as measured on kit cells, section "Kit reference figures") | 289.9 ps | met |
+| area (target.su_sehlat_1.area) | <= 1.6 x 30.8448 um2 = 49.4 um2 (sg13g2_dlhq_1 area in the kit's LEF: Facts about the kit's tools, as measured on kit cells, section "Kit reference figures") | 39.9 um2 | met |
+| smallest upset charge in hold, any internal node, 5/50 ps, typ (target.su_sehlat_1.qcrit-hold) | >= 2000 fC | 34.0 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
+| smallest upset charge in hold, any internal node, 5/50 ps, slow (target.su_sehlat_1.qcrit-hold) | >= 2000 fC | 24.7 fC (GN struck down, held 1) | NOT MET (reports/unmet.md) |
 
 ### Sign-off (su_sehlat_1; filled by `python -m suhold check`)
 
