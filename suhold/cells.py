@@ -208,5 +208,8 @@ def get_cell_or_reference(name: str) -> Cell:
 def get_cell(name: str) -> Cell:
     names = [c.name for c in all_cells()]
     if name not in names:
+        if name in spec.load().cell_names():
+            raise SuholdError(f"{name} is a cell of the specification not built yet (no cells/{name}: "
+                              "see reports/unmet.md)")
         raise SuholdError(f"unknown cell '{name}' (known: {', '.join(names)})")
     return Cell(name)

@@ -101,6 +101,8 @@ def _validate(spec: Spec):
             _fail(p, f"cell {name}: pins must be a list of pin names")
         if c.get("release") not in RELEASES or c.get("use") not in USES:
             _fail(p, f"cell {name}: release must be one of {RELEASES} and use one of {USES}")
+        if not str(c.get("what", "")).strip():
+            _fail(p, f"cell {name}: what must say what the cell is")
         if not str(c.get("reference", "")).startswith("sg13g2_"):
             _fail(p, f"cell {name}: reference must name a kit cell (sg13g2_...)")
         source(f"cell {name}", c.get("source"))
@@ -119,6 +121,10 @@ def _validate(spec: Spec):
             for c in r.get("corners", []) + r.get("sta_corners", []):
                 if c not in corners:
                     _fail(p, f"{rid} names corner {c}, which has no [[corner]] row")
+            needed = ("check", "items", "cases") if kind == "planted" else () if kind == "target" else ("what",)
+            for key in needed:
+                if not str(r.get(key, "")).strip():
+                    _fail(p, f"{rid}: {key} is missing")
             if kind in TESTED:
                 tests = r.get("tests")
                 if not isinstance(tests, list) or not all(isinstance(t, str) and TEST_REF.fullmatch(t) for t in tests):

@@ -177,6 +177,14 @@ def test_bad_specification_is_one_clear_error(tmp_path):
     assert proc.returncode != 0 and len(proc.stderr.strip().splitlines()) == 1 and "no test outcomes" in proc.stderr
 
 
+def test_a_cell_of_the_specification_not_built_yet_is_one_error_line():
+    name = next(n for n in SPEC.cell_names() if not (ROOT / "cells" / n).exists())
+    proc = subprocess.run([sys.executable, "-m", "suhold", "check", name], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0 and proc.stdout == ""
+    assert proc.stderr.strip().splitlines() == [f"suhold check: error: {name} is a cell of the specification not "
+                                                f"built yet (no cells/{name}: see reports/unmet.md)"]
+
+
 # ---- the committed reports are what the evidence gives now -----------------------------------
 
 def test_committed_unmet_list_and_spec_are_current():
