@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import drc, liberty, lvs, spec, spice
 from .cells import all_cells
-from .kit import BUILD, ROOT, SuholdError, fresh_dir, replace_file, stdcell, tool_env
+from .kit import BUILD, ROOT, SuholdError, cores, fresh_dir, replace_file, stdcell, tool_env
 from .datasheet import write_datasheet
 from .layout import build_gds
 
@@ -80,12 +80,8 @@ def check_inputs():
 
 
 def num_cores() -> int:
-    """What nproc gives (the CPUs this process may use), at most 4."""
-    try:
-        n = len(os.sched_getaffinity(0))
-    except AttributeError:
-        n = os.cpu_count() or 1
-    return max(1, min(4, n))
+    """The cores this process may use, at most 4."""
+    return min(4, cores())
 
 
 def _run(cmd, cwd: Path, log: Path, env_home: Path, extra_env=None):

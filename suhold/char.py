@@ -12,7 +12,6 @@ search starts from a bracket predicted by the table's points already found. Ever
 fixed (no limit in seconds) and the extracted netlist comes in one order, so a run is
 deterministic; sessions run in parallel, one run folder each."""
 import json
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -22,10 +21,10 @@ import numpy as np
 from . import bench, liberty, spice, strike
 from .cells import Cell, KitCell, all_cells, get_cell
 from .datasheet import REF_DIR
-from .kit import BUILD, ROOT, SuholdError, lef_area, replace_file
+from .kit import BUILD, ROOT, SuholdError, cores, lef_area, replace_file
 from .layout import boundary_box, read_cell
 
-WORKERS = os.cpu_count() or 2
+WORKERS = cores()
 COST = ROOT / "reports" / "char_cost.md"
 
 
@@ -435,7 +434,7 @@ class Cost:
     processes: int = 0
     runs: int = 0
     seconds: float = 0.0
-    cores: int = field(default_factory=lambda: len(os.sched_getaffinity(0)))
+    cores: int = field(default_factory=cores)
 
 
 def _progress(cell, corner, what, k, n):

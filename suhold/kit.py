@@ -47,6 +47,11 @@ def python_exe() -> str:
     return os.environ.get("PYTHON_EXE") or shutil.which("python3")
 
 
+def cores() -> int:
+    """The cores this process may use (its affinity, as nproc counts them): every worker pool's size."""
+    return len(os.sched_getaffinity(0))
+
+
 def fresh_dir(path: Path) -> Path:
     """A run folder, emptied: one run per folder."""
     if path.exists():

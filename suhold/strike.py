@@ -52,7 +52,6 @@ settles on its own side (leakage balance) retains past RETENTION_TSTOP.
 """
 import csv
 import math
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -63,7 +62,7 @@ import numpy as np
 
 from . import lvs, spec, spice
 from .cells import Cell, get_cell_or_reference
-from .kit import ROOT, SuholdError, replace_file
+from .kit import ROOT, SuholdError, cores, replace_file
 
 T_HOLD = 1.0e-9       # enable edge into hold
 T_DFLIP = 1.5e-9      # D moves to the value opposite the one held
@@ -77,7 +76,7 @@ QCRIT_STEPS = 12      # log bisection over 4.3 decades: the last bracket is 0.25
 PAPER_QCRIT = spec.limit("proof.strike", "paper_charge_fC") * 1e-15
 SHAPES = tuple((tr * 1e-12, tf * 1e-12) for tr, tf in spec.limit("proof.strike", "pulses_ps"))
 CORNERS = tuple(spec.limit("proof.strike", "corners"))    # where the strike benches run
-WORKERS = os.cpu_count() or 2
+WORKERS = cores()
 PROBE_CURRENT = 10e-9
 PROBE_TIME = 1e-6     # 10 pC: moves a floating net of up to 1 pF by 10 V
 DISTURB_LO, DISTURB_HI = 1e-12, 1e-3

@@ -8,7 +8,6 @@ max(0.2 ps, 0.2 %)).
 
     python tests/fine_reference.py      # writes tests/cases/fine_reference.tsv (about 8 min on 6 cores)
 """
-import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from suhold import bench, char, spice  # noqa: E402
 from suhold.cells import get_cell  # noqa: E402
-from suhold.kit import replace_file  # noqa: E402
+from suhold.kit import cores, replace_file  # noqa: E402
 
 CELL, CORNER = "su_sehlat_1", "typ"
 OUT = Path(__file__).resolve().parent / "cases" / "fine_reference.tsv"
@@ -50,7 +49,7 @@ def main():
     dut_ = spice.dut(get_cell(CELL), "pex")
     jobs = [(setup_point, (dut_, i, j)) for i in range(len(bench.CON_SLEWS)) for j in range(len(bench.CON_SLEWS))]
     jobs += [(timing_point, (dut_, i, j)) for i in range(len(bench.SLEWS)) for j in range(len(bench.LOADS))]
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=cores()) as pool:
         rows = [r for f in [pool.submit(fn, job) for fn, job in jobs] for r in f.result()]
     text = "table\ti\tj\tvalue_ns\n" + "".join(f"{t}\t{i}\t{j}\t{v:.7g}\n" for t, i, j, v in sorted(rows))
     replace_file(OUT, text)

@@ -9,7 +9,6 @@ our cells and the kit reference, at both corners:
 So a figure edited by 10 % (or a factor of 2, or a swapped direction or held value) fails.
 The datasheet's strike tables must be the reports'."""
 import csv
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 
@@ -20,13 +19,13 @@ import strike_deck
 from helpers import extracted as dut
 from suhold import datasheet, lvs, spice, strike
 from suhold.cells import all_cells, get_cell_or_reference, references
-from suhold.kit import ROOT
+from suhold.kit import ROOT, cores
 
 NAMES = [c.name for c in all_cells()] + references()
 CASES = [(n, c) for n in NAMES for c in strike.CORNERS]
 QMAX = 2000e-15
 PROBE_CURRENT, PROBE_TIME = 10e-9, 1e-6
-WORKERS = os.cpu_count() or 2
+WORKERS = cores()
 
 
 def rows(kind, name, corner):
