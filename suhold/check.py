@@ -38,12 +38,12 @@ def report_misses(name: str, reports: Path = REPORTS) -> list:
     path = report_path(name, reports)
     if not path.exists():
         return [f"no check report ({path.name})"]
-    steps = {}
+    names, steps = step_names(), {}
     for line in path.read_text().splitlines():
         verdict, _, rest = line.partition("  ")
-        steps.update({s: verdict for s in step_names() if (rest + " ").startswith(s + " ")})
-    return ([f"check step '{s}' failed" for s in step_names() if steps.get(s) == "FAIL"]
-            + [f"check step '{s}' missing" for s in step_names() if s not in steps])
+        steps.update({s: verdict for s in names if (rest + " ").startswith(s + " ")})
+    return ([f"check step '{s}' failed" for s in names if steps.get(s) == "FAIL"]
+            + [f"check step '{s}' missing" for s in names if s not in steps])
 
 
 def _rules(counts):

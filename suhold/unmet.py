@@ -41,15 +41,31 @@ class Evidence:
     lib_dir: Path = liberty.LIB_DIR
     root: Path = ROOT
     outcomes: dict = None
-    _built: dict = field(default_factory=dict)
+    _read: dict = field(default_factory=dict)     # what has been read or worked out, by key
+
+    def _once(self, key, make):
+        if key not in self._read:
+            self._read[key] = make()
+        return self._read[key]
+
+    def library(self, corner: str):
+        """The Liberty file of a corner (None if there is none), read once."""
+        path = liberty.lib_path(corner, self.lib_dir)
+        return self._once(("lib", corner), lambda: liberty.read(path) if path.exists() else None)
+
+    def library_cells(self, corner: str) -> set:
+        lib = self.library(corner)
+        return {c.name for c in lib.all("cell")} if lib else set()
 
     def defined_tests(self, path: str) -> set:
         """The test functions defined at the top of a test file (none if it does not exist)."""
-        file = self.root / path
-        if not file.is_file():
-            return set()
-        tree = ast.parse(file.read_text())
-        return {n.name for n in tree.body if isinstance(n, ast.FunctionDef) and n.name.startswith("test_")}
+        def read():
+            file = self.root / path
+            if not file.is_file():
+                return set()
+            tree = ast.parse(file.read_text())
+            return {n.name for n in tree.body if isinstance(n, ast.FunctionDef) and n.name.startswith("test_")}
+        return self._once(("tests", path), read)
 
     def test_misses(self, refs: list) -> list:
         out = []
@@ -67,8 +83,9 @@ class Evidence:
 
     def cell_misses(self, sp: spec.Spec, name: str) -> list:
         """What a cell still lacks to be built (empty: built)."""
-        if name in self._built:
-            return self._built[name]
+        return self._once(("cell", name), lambda: self._cell_misses(sp, name))
+
+    def _cell_misses(self, sp: spec.Spec, name: str) -> list:
         from . import block, check
         row = sp.cell(name)
         folder = self.cells / name
@@ -79,13 +96,10 @@ class Evidence:
                       if not (folder / f.format(name=name)).exists()]
         misses += check.report_misses(name, self.reports)
         if row["use"] == "row":
-            for corner in sp.corners():
-                path = liberty.lib_path(corner, self.lib_dir)
-                if not path.exists() or name not in [c.name for c in liberty.read(path).all("cell")]:
-                    misses.append(f"not in the {corner} Liberty file")
-            if name not in block.routed_cells(self.reports / "block.md"):
+            misses += [f"not in the {corner} Liberty file" for corner in sp.corners()
+                       if name not in self.library_cells(corner)]
+            if name not in self._once("routed", lambda: block.routed_cells(self.reports / "block.md")):
                 misses.append("not in the routed block")
-        self._built[name] = misses
         return misses
 
 
@@ -121,15 +135,11 @@ def target_figures(f: dict) -> dict:
     return {"area": f["area"], "ckq_rise": f["G_rise"], "ckq_fall": f["G_fall"]}
 
 
-def _liberty_figures(sp: spec.Spec, ev: Evidence, cell: str) -> dict:
+def _liberty_figures(ev: Evidence, cell: str) -> dict:
     from .cells import Cell
-    path = liberty.lib_path("typ", ev.lib_dir)
-    if not path.exists():
+    if cell not in ev.library_cells("typ"):
         return {}
-    lib = liberty.read(path)
-    if cell not in [c.name for c in lib.all("cell")]:
-        return {}
-    return target_figures(liberty.point_figures(lib, cell, Cell(cell).meta))
+    return target_figures(liberty.point_figures(ev.library("typ"), cell, Cell(cell).meta))
 
 
 def evaluate(sp: spec.Spec, r: dict, figures: dict, qcrit: dict) -> list:
@@ -163,7 +173,7 @@ def targets(sp: spec.Spec, ev: Evidence, cell: str = None) -> list:
     for r in sp.rows("target"):
         if cell in (None, r["cell"]):
             qcrit = {c: read_report("qcrit", r["cell"], c, ev.reports) for c in CORNERS}
-            out += evaluate(sp, r, _liberty_figures(sp, ev, r["cell"]), qcrit)
+            out += evaluate(sp, r, _liberty_figures(ev, r["cell"]), qcrit)
     return out
 
 

@@ -3,6 +3,7 @@
 of the Liberty with one entry doubled or halved, rise read where fall belongs, the related
 edge or the timing_sense swapped, is caught."""
 import copy
+import functools
 import re
 
 import pytest
@@ -60,10 +61,11 @@ NAME, CORNER = "su_dynlat_1", "typ"
 
 # ---- one item just past the gate while the rest pass ----------------------------------------
 
+@functools.cache
 def _comparisons(corner):
-    """su_dynlat_1's figures at one corner beside the bench's (the decks run once a session)."""
-    return liberty_bench.measure_cell(committed(corner).one("cell", NAME), dut(NAME), spice.corner(corner),
-                                      get_cell(NAME).meta, bench.POINT_SLEW, bench.POINT_LOAD)[0]
+    """su_dynlat_1's figures at one corner beside the bench's, measured once a session."""
+    return tuple(liberty_bench.measure_cell(committed(corner).one("cell", NAME), dut(NAME), spice.corner(corner),
+                                      get_cell(NAME).meta, bench.POINT_SLEW, bench.POINT_LOAD)[0])
 
 
 def _planted(corner, pick, value):
