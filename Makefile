@@ -25,8 +25,9 @@ block: cells
 setup:
 	$(PYTHON) -m pip install -q -r requirements-test.txt
 
+# one test file per worker, as many workers as the cores this process may use (nproc counts them)
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ search starts from a bracket predicted by the table's points already found. Ever
 fixed (no limit in seconds) and the extracted netlist comes in one order, so a run is
 deterministic; sessions run in parallel, one run folder each."""
 import json
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -36,13 +37,14 @@ class Numerics:
     timing_options: str = bench.TIMING_OPTIONS
     search_options: str = bench.SEARCH_OPTIONS
     tmax: float = bench.TMAX
+    search_tmax: float = bench.SEARCH_TMAX
     tol_abs: float = bench.SEARCH_TOL_ABS
     tol_rel: float = bench.SEARCH_TOL_REL
 
 
 CHAR = Numerics()
 FINE = Numerics(timing_options="reltol=1e-6 trtol=1", search_options="reltol=1e-6 trtol=1", tmax=0.5e-12,
-                tol_abs=0.00002, tol_rel=0.0002)
+                search_tmax=0.1e-9, tol_abs=0.00002, tol_rel=0.0002)
 
 
 # ---- stimulus -----------------------------------------------------------------------------
@@ -111,8 +113,8 @@ class Bench:
     data: str
     enable: str
     output: str
-    storage: str       # storage node: must end near a rail in constraint and pulse-width trials
-    hold_nodes: tuple  # nodes left floating in hold: clamped for leakage (none: a .nodeset)
+    storage: str       # storage node: must end on its side in constraint and pulse-width trials
+    wait: float        # ns from a trial's last edge to its verdict (bench.constraint_wait)
     tag: str           # first part of the run folders
     numerics: Numerics = CHAR
     processes: int = 0
@@ -128,15 +130,25 @@ class Bench:
         return spice.Session(spice.deck(self.corner, self.dut, body, options=options),
                              self.run_dir(name))
 
-    def transient(self, s: spice.Session, tstop_ns, probes, values):
+    def transient(self, s: spice.Session, tstop_ns, probes, values, tmax=None):
         self.runs += 1
-        return s.transient(tstop_ns * 1e-9, self.numerics.tmax, probes, values)
+        return s.transient(tstop_ns * 1e-9, tmax or self.numerics.tmax, probes, values)
+
+    def trial(self, s: spice.Session, tstop_ns, values, want) -> bool:
+        """A constraint or pulse-width trial, judged the cell's wait after its last edge (tstop_ns)
+        by settled()."""
+        w = self.transient(s, tstop_ns + self.wait, [f"v({self.output})", f"v(xdut.{self.storage})"], values,
+                           self.numerics.search_tmax)
+        return self.settled(w, want)
 
     def settled(self, w, want) -> bool:
-        """Q within the rail margin of want, and the storage node within it of a rail, at the end."""
+        """At the end, Q within the rail margin of want and the storage node on the side of VDD/2
+        that holds want (its side relative to Q's as at the start, a settled DC state): a node
+        written only just across may take microseconds to reach its rail, but does not turn back."""
         vdd, m = self.corner.vdd, bench.RAIL_MARGIN * self.corner.vdd
-        s = w[f"v(xdut.{self.storage})"][-1]
-        return abs(w[f"v({self.output})"][-1] - want * vdd) < m and min(s, vdd - s) < m
+        q, s = w[f"v({self.output})"], w[f"v(xdut.{self.storage})"]
+        same = (q[0] > vdd / 2) == (s[0] > vdd / 2)
+        return abs(q[-1] - want * vdd) < m and (s[-1] > vdd / 2) == (bool(want) == same)
 
 
 # ---- timing, energy and pin charge: one transient per (slew, load) -------------------------
@@ -159,9 +171,10 @@ class Event:
         return None if self.q_edge else (self.pin, self.edge, self.before)
 
 
-def sequence_events(sequence) -> list:
-    """A sequence of (pin, new level) as events of a latch (transparent while G = 1)."""
-    d, g, q = 0, 1, 0
+def sequence_events(sequence, start=0) -> list:
+    """A sequence of (pin, new level) as events of a latch (transparent while G = 1), from
+    D = Q = start."""
+    d, g, q = start, 1, start
     out, seen = [], set()
     for pin, level in sequence:
         before = (d, g, q)
@@ -178,10 +191,16 @@ def sequence_events(sequence) -> list:
     return out
 
 
-def timing_stimulus(b: Bench, sequence) -> Stimulus:
-    """A sequence's inputs, an event every {per} ns from half a period, each over {ramp} ns."""
+def inverted(sequence) -> tuple:
+    """The sequence with its D levels inverted (run from start level 1)."""
+    return tuple((pin, 1 - level if pin == "D" else level) for pin, level in sequence)
+
+
+def timing_stimulus(b: Bench, sequence, start=0) -> Stimulus:
+    """A sequence's inputs from D = start, an event every {per} ns from half a period, each
+    over {ramp} ns."""
     names = {"D": b.data, "G": b.enable}
-    pins = {b.data: (0, []), b.enable: (1, [])}
+    pins = {b.data: (start, []), b.enable: (1, [])}
     for k, (pin, level) in enumerate(sequence):
         pins[names[pin]][1].append((f"{k + 0.5:g} * {{per}}", "{ramp}", level))
     return Stimulus(pins, ("per", "ramp"))
@@ -192,12 +211,13 @@ def period(slew, load):
     return 2 * ramp(slew) + bench.SETTLE + bench.LOAD_TIME * load
 
 
-def timing_run(b: Bench, s: spice.Session, stim: Stimulus, sequence, slew, load) -> dict:
-    """The events of one run: {'arcs': {(pin, q edge): (delay ns, transition ns, energy pJ)},
-    'passive': {(pin, edge, state): energy pJ}, 'charge': {(pin, edge): [pC, ...]}}, each
-    from the first event of its kind. Energy: what VDD delivers from the event's ramp start to
-    the next one's, less the static power over that window (read at its end), less
-    load x VDD^2 when Q rises (the load's switching energy, which a tool adds itself)."""
+def timing_run(b: Bench, s: spice.Session, stim: Stimulus, sequence, start, slew, load, histories) -> dict:
+    """The events of one run from D = Q = start: {'arcs': {(pin, q edge, history): (delay ns,
+    transition ns, energy pJ)} of the events `histories` names ({event index: history}),
+    'passive': {(pin, edge, state): energy pJ} of the first event of each kind that leaves Q
+    alone, 'charge': {(pin, edge): [pC, ...]} of the first event of each kind. Energy: what VDD delivers from the event's ramp start to the next one's, less the
+    static power over that window (read at its end), less load x VDD^2 when Q rises (the load's
+    switching energy, which a tool adds itself)."""
     vdd, p = b.corner.vdd, period(slew, load)
     names = {"D": b.data, "G": b.enable}
     values = dict(stim.values(per=p, ramp=ramp(slew)), cl=load * 1e-12)
@@ -206,8 +226,9 @@ def timing_run(b: Bench, s: spice.Session, stim: Stimulus, sequence, slew, load)
     t, q, ivdd = w["time"] * 1e9, w[probes[0]], w["i(vvdd)"]
     out = {"arcs": {}, "passive": {}, "charge": {}}
     r = ramp(slew)
-    for k, e in enumerate(sequence_events(sequence)):
-        if not e.first:
+    for k, e in enumerate(sequence_events(sequence, start)):
+        history = histories.get(k)
+        if not e.first and history is None:
             continue
         tk = (k + 0.5) * p
         lo, hi = tk - r / 2, tk + p - r / 2
@@ -215,35 +236,64 @@ def timing_run(b: Bench, s: spice.Session, stim: Stimulus, sequence, slew, load)
         ts = t[sel] * 1e-9
         static = -vdd * ivdd[sel][-1]
         energy = (-vdd * np.trapezoid(ivdd[sel], ts) - static * (ts[-1] - ts[0])) * 1e12
-        # the source delivers the pin's charge: its current is negative while the pin rises
-        i_in = w[f"i(vin_{names[e.pin].lower()})"][sel]
-        out["charge"].setdefault((e.pin, e.edge), []).append(abs(np.trapezoid(i_in, ts)) * 1e12)
-        if e.arc:
+        if e.first:
+            # the source delivers the pin's charge: its current is negative while the pin rises
+            i_in = w[f"i(vin_{names[e.pin].lower()})"][sel]
+            out["charge"].setdefault((e.pin, e.edge), []).append(abs(np.trapezoid(i_in, ts)) * 1e12)
+        if e.arc and history is not None:
             c = [crossing(t, q, f * vdd, lo, hi, e.q_edge == "rise") for f in (0.5, bench.OUT_LO, bench.OUT_HI)]
             if None in c:
                 raise SuholdError(f"{b.dut.cell.name}: Q did not switch on {e.pin} {e.edge} (event {k}) "
                                   f"in {s.dir}")
             if e.q_edge == "rise":
                 energy -= load * vdd ** 2
-            out["arcs"][e.arc] = (c[0] - tk, abs(c[2] - c[1]), energy)
-        else:
+            out["arcs"][e.arc + (history,)] = (c[0] - tk, abs(c[2] - c[1]), energy)
+        elif e.passive and e.first:
             out["passive"][e.passive] = energy
     return out
 
 
-def sequence_runs(b: Bench, name, sequence, slew, loads) -> list:
-    """timing_run() of one sequence at one slew over loads, in one session."""
-    stim = timing_stimulus(b, sequence)
+def sequence_runs(b: Bench, name, sequence, slew, loads, start=0, histories=()) -> list:
+    """timing_run() of one sequence from one start level at one slew over loads, in one session."""
+    stim = timing_stimulus(b, sequence, start)
     with b.session(name, stim, b.numerics.timing_options) as s:
-        return [timing_run(b, s, stim, sequence, slew, load) for load in loads]
+        return [timing_run(b, s, stim, sequence, start, slew, load, dict(histories)) for load in loads]
+
+
+def input_runs(b: Bench, name, slew) -> dict:
+    """bench.INPUT_SEQUENCE from both start levels at the datasheet load: {'passive': {(pin,
+    edge, state): pJ, the larger of the two runs}, 'charge': {(pin, edge): [pC, ...] of both}}."""
+    runs = [sequence_runs(b, f"{name}_from{start}", seq, slew, [bench.POINT_LOAD], start)[0]
+            for start, seq in ((0, bench.INPUT_SEQUENCE), (1, inverted(bench.INPUT_SEQUENCE)))]
+    passive, charge = {}, {}
+    for r in runs:
+        for key, e in r["passive"].items():
+            passive[key] = max(e, passive.get(key, e))
+        for key, qs in r["charge"].items():
+            charge.setdefault(key, []).extend(qs)
+    return {"passive": passive, "charge": charge}
+
+
+def arc_runs(b: Bench, name, slew, loads) -> list:
+    """The arcs of bench.ARC_SEQUENCES, one session each, per load: [{(pin, q edge, history):
+    (delay, transition, energy)}, ...]."""
+    per_load = [{} for _ in loads]
+    for k, (start, seq, histories) in enumerate(bench.ARC_SEQUENCES):
+        for got, run in zip(per_load, sequence_runs(b, f"{name}_{k}", seq, slew, loads, start, histories)):
+            got.update(run["arcs"])
+    return per_load
 
 
 def timing_row(b: Bench, i) -> dict:
-    """The runs of one input slew: {'arcs': [one per load], 'inputs': the input-sequence run
-    at the datasheet load}, each sequence in a session of its own."""
+    """The runs of one input slew: {'arcs': [one per load], 'inputs': input_runs()}."""
     slew = bench.SLEWS[i]
-    return {"arcs": [r["arcs"] for r in sequence_runs(b, f"arcs_{i}", bench.ARC_SEQUENCE, slew, bench.LOADS)],
-            "inputs": sequence_runs(b, f"inputs_{i}", bench.INPUT_SEQUENCE, slew, [bench.POINT_LOAD])[0]}
+    return {"arcs": arc_runs(b, f"arcs_{i}", slew, bench.LOADS), "inputs": input_runs(b, f"inputs_{i}", slew)}
+
+
+def arc_edge(arc) -> str:
+    """The input edge of an arc (pin, Q edge): D is positive unate, the enable opens the latch."""
+    pin, q_edge = arc
+    return q_edge if pin == "D" else "rise"
 
 
 # ---- searches: setup, hold, minimum pulse width --------------------------------------------
@@ -316,9 +366,7 @@ def constraint_trial(b: Bench, s, kind, new, x, d_slew, g_slew) -> bool:
     rd, rg = ramp(d_slew), ramp(g_slew)
     tg = bench.LEAD + max(rg / 2, rd / 2 - u)
     values = dict(constraint_stimulus(b, new).values(tg=tg, u=u, rd=rd, rg=rg), cl=bench.CON_LOAD * 1e-12)
-    tstop = tg + max(u, 0) + rd / 2 + rg / 2 + bench.SETTLE
-    w = b.transient(s, tstop, [f"v({b.output})", f"v(xdut.{b.storage})"], values)
-    return b.settled(w, new if kind == "setup" else 1 - new)
+    return b.trial(s, tg + max(u, 0) + rd / 2 + rg / 2, values, new if kind == "setup" else 1 - new)
 
 
 def constraint_table(b: Bench, kind, new, slews=bench.CON_SLEWS) -> np.ndarray:
@@ -344,17 +392,17 @@ def pulse_stimulus(b: Bench) -> Stimulus:
 
 def pulse_trial(b: Bench, s, new, width, g_slew) -> bool:
     """The latch holds !new; D goes to new; GATE opens for `width` (50 % to 50 %) and closes.
-    Passes if the latch ends holding new, settled. No pulse (width <= 0) does not pass."""
-    if width <= 0:
-        return False
+    Passes if the pulse reaches the rail (width at least its ramp) and the latch ends holding
+    new, settled."""
     rg, rd = ramp(g_slew), ramp(bench.POINT_SLEW)
+    if width < rg:
+        return False
     t_close = bench.LEAD + rg / 2
     t_data = t_close + rg / 2 + bench.LEAD + rd / 2
     t_open = t_data + rd / 2 + bench.LEAD + rg / 2
     values = dict(pulse_stimulus(b).values(d0=1 - new, d1=new, td=t_data, rd=rd, tc=t_close, to=t_open,
                                            w=width, rg=rg), cl=bench.CON_LOAD * 1e-12)
-    w = b.transient(s, t_open + width + rg / 2 + bench.SETTLE, [f"v({b.output})", f"v(xdut.{b.storage})"], values)
-    return b.settled(w, new)
+    return b.trial(s, t_open + width + rg / 2, values, new)
 
 
 def pulse_widths(b: Bench, slews=bench.CON_SLEWS) -> np.ndarray:
@@ -370,44 +418,82 @@ def pulse_widths(b: Bench, slews=bench.CON_SLEWS) -> np.ndarray:
     return np.array([max(found[1][(i, 0)], found[0][(i, 0)]) for i in range(len(slews))])
 
 
-# ---- leakage ------------------------------------------------------------------------------
+# ---- leakage and settling -----------------------------------------------------------------
 
-def leakage(b: Bench, state, levels=None):
-    """Leakage power (pW) of a state (D, GATE, Q): from the supply and, in hold, from sources
-    that clamp the nodes the cell leaves floating (b.hold_nodes) at the levels they were
-    written to: the power a keeper would need, measured before the nodes drift (a floating
-    node's own .op level is where leakage takes it after milliseconds, not the held state).
-    A cell with no floating node gets a .nodeset of Q and its storage node in hold instead.
-    Returns (pW, {node: voltage}) with the hold nodes' (or the storage node's) voltages."""
+def leakage_transparent(b: Bench, state) -> float:
+    """pW of a transparent state (D, 1, Q = D) at its DC operating point."""
     d, g, qv = state
     vdd = b.corner.vdd
-    watched = b.hold_nodes or (b.storage,)
-    extra, probes = "", ["i(vvdd)", f"v({b.output})"] + [f"v(xdut.{n})" for n in watched]
-    if g == 0 and b.hold_nodes:
-        extra = "".join(f"vclamp{k} xdut.{n} 0 dc {levels[n]:.6g}\n" for k, n in enumerate(b.hold_nodes))
-        probes += [f"i(vclamp{k})" for k in range(len(b.hold_nodes))]
-    elif g == 0:
-        extra = f".nodeset v({b.output})={qv * vdd:.6g} v(xdut.{b.storage})={levels[b.storage]:.6g}\n"
     body = (f"vvdd VDD 0 dc {vdd}\nvvss VSS 0 dc 0\nvd {b.data} 0 dc {d * vdd:.6g}\n"
-            f"vg {b.enable} 0 dc {g * vdd:.6g}\ncl {b.output} 0 {bench.POINT_LOAD}p\n{extra}{b.dut.instance()}\n")
+            f"vg {b.enable} 0 dc {g * vdd:.6g}\ncl {b.output} 0 {bench.POINT_LOAD}p\n{b.dut.instance()}\n")
     b.processes += 1
     b.runs += 1
-    r = spice.op(b.corner, b.dut, body, probes, b.run_dir(f"leak_{d}{g}{qv}"))
+    r = spice.op(b.corner, b.dut, body, ["i(vvdd)", f"v({b.output})"], b.run_dir(f"leak_{d}{g}{qv}"))
     if abs(r[f"v({b.output})"] - qv * vdd) > 0.1 * vdd:
         raise SuholdError(f"{b.dut.cell.name}: state D={d} GATE={g} Q={qv} does not hold at {b.corner.name}")
-    power = -vdd * r["i(vvdd)"]
-    if g == 0 and b.hold_nodes:
-        power -= sum(levels[n] * r[f"i(vclamp{k})"] for k, n in enumerate(b.hold_nodes))
-    return power * 1e12, {n: r[f"v(xdut.{n})"] for n in watched}
+    return -vdd * r["i(vvdd)"] * 1e12
 
 
-def leakage_states(b: Bench) -> dict:
-    """{(D, GATE, Q): pW}. The transparent states run first: they give the levels written for
-    each Q, at which the hold states clamp the floating nodes (or set the storage node)."""
-    res = {s: leakage(b, s) for s in bench.LEAK_STATES if s[1] == 1}
-    levels = {s[2]: v for s, (_, v) in res.items()}
-    res.update({s: leakage(b, s, levels[s[2]]) for s in bench.LEAK_STATES if s[1] == 0})
-    return {s: res[s][0] for s in bench.LEAK_STATES}
+def hold_stimulus(b: Bench) -> Stimulus:
+    """From the transparent state D = Q = {q}: the enable closes at LEAK_EDGE, D goes to {d}
+    at twice that, each over the datasheet slew's ramp."""
+    e, r = bench.LEAK_EDGE * 1e9, ramp(bench.POINT_SLEW)
+    return Stimulus({b.data: ("{q}", [(2 * e, r, "{d}")]), b.enable: (1, [(e, r, 0)])}, ("q", "d"))
+
+
+def hold_power(b: Bench) -> dict:
+    """{hold state (D, 0, Q): (s, pW)}: VDD's power at every point of a transient from the
+    written state through LEAK_HOLD of hold, from LEAK_FROM of hold. Raises if Q does not
+    hold at LEAK_FROM."""
+    stim, vdd, out = hold_stimulus(b), b.corner.vdd, {}
+    t_last = 2 * bench.LEAK_EDGE + ramp(bench.POINT_SLEW) * 1e-9
+    with b.session("leak_hold", stim, b.numerics.search_options) as s:
+        for state in [s_ for s_ in bench.LEAK_STATES if s_[1] == 0]:
+            d, _, qv = state
+            w = b.transient(s, (t_last + bench.LEAK_HOLD) * 1e9, ["i(vvdd)", f"v({b.output})"],
+                            stim.values(q=qv, d=d), bench.LEAK_TMAX)
+            t = w["time"] - t_last
+            if abs(w[f"v({b.output})"][np.searchsorted(t, bench.LEAK_FROM)] - qv * vdd) > 0.1 * vdd:
+                raise SuholdError(f"{b.dut.cell.name}: hold state D={d} Q={qv} does not hold at {b.corner.name}")
+            sel = t >= bench.LEAK_FROM
+            out[state] = (t[sel], -vdd * w["i(vvdd)"][sel] * 1e12)
+    return out
+
+
+def leakage_states(b: Bench, hold: dict, retention_s=math.inf) -> dict:
+    """{(D, GATE, Q): pW}: the transparent states at their DC point; each hold state the worst
+    of hold_power() up to LEAK_HOLD or the retention time, whichever is shorter."""
+    out = {}
+    for state in bench.LEAK_STATES:
+        if state[1] == 1:
+            out[state] = leakage_transparent(b, state)
+        else:
+            t, p = hold[state]
+            out[state] = float(np.max(p[t <= min(bench.LEAK_HOLD, retention_s)]))
+    return out
+
+
+def settling(b: Bench) -> dict:
+    """{written value: (net, s)}: after D writes the value (from the DC point of the other
+    transparent state), the internal net that comes last within SETTLE_TOL x VDD of its DC
+    level in the written state, and when (inf: not within SETTLE_TSTOP)."""
+    nets = list(b.dut.cell.subckt.internal_nets)
+    stim = Stimulus({b.data: ("{d0}", [(1.0, ramp(bench.POINT_SLEW), "{d1}")]), b.enable: (1, [])}, ("d0", "d1"))
+    probes = [f"v(xdut.{n})" for n in nets]
+    with b.session("settling", stim, b.numerics.search_options) as s:
+        runs = {v: b.transient(s, bench.SETTLE_TSTOP * 1e9, probes, stim.values(d0=1 - v, d1=v), bench.LEAK_TMAX)
+                for v in (0, 1)}
+    out = {}
+    for v, w in runs.items():
+        dc = runs[1 - v]       # that run starts from the DC point of the state this one writes
+        last = {}
+        for n, pr in zip(nets, probes):
+            off = np.nonzero(np.abs(w[pr] - dc[pr][0]) > bench.SETTLE_TOL * b.corner.vdd)[0]
+            last[n] = math.inf if len(off) and off[-1] == len(w["time"]) - 1 else (
+                w["time"][off[-1] + 1] - 1e-9 if len(off) else 0.0)
+        net = max(nets, key=lambda n: last[n])
+        out[v] = (net, last[net])
+    return out
 
 
 # ---- whole cells -------------------------------------------------------------------------
@@ -426,7 +512,7 @@ def make_bench(cell: Cell, dut_, corner, tag, numerics=CHAR) -> Bench:
     if meta.get("kind") != "latch":
         raise SuholdError(f"{cell.name}: char knows latch cells only (its kind in spec.toml: {meta.get('kind')!r})")
     return Bench(dut_, corner, meta["data"], meta["enable"], meta["output"], meta["storage_node"],
-                 tuple(meta.get("hold_nodes", ())), tag, numerics)
+                 bench.constraint_wait(meta), tag, numerics)
 
 
 @dataclass
@@ -448,17 +534,33 @@ def retention(b: Bench, held) -> float:
     return strike.retention(b.dut, b.corner, held)
 
 
+def worst_arcs(arc_rows, passive_rows) -> dict:
+    """{(pin, Q edge): (delays, transitions, energies)} over (slew, load), from arc_runs() and
+    input_runs()' passive energies per slew: each the worst over the write histories, the
+    energy less the input pin's own energy of the arc's edge (the kit's split: a tool adds the
+    pin's internal_power to the arc's)."""
+    out = {}
+    for a in sorted({k[:2] for k in arc_rows[0][0]}):
+        fig = np.array([[[max(at[a + (h,)][m] for h in bench.HISTORIES) for m in range(3)] for at in row]
+                        for row in arc_rows])
+        own = np.array([liberty.pin_energy(p, a[0], arc_edge(a)) for p in passive_rows])
+        out[a] = (fig[..., 0], fig[..., 1], fig[..., 2] - own[:, None])
+    return out
+
+
 def characterise(cell: Cell, corner, pool, tag="char") -> dict:
     """The figures of one cell at one corner, on its extracted netlist; the jobs (each timing
-    row, each constraint table, the pulse widths, the leakage states and, for a cell that
-    leaves nodes floating in hold, its retention) run in the pool."""
+    row, each constraint table, the pulse widths, the leakage states, the settling of its
+    internal nodes and, for a cell that leaves nodes floating in hold, its retention) run in
+    the pool."""
     start = time.monotonic()
     b = make_bench(cell, spice.dut(cell, "pex"), corner, tag)
     jobs = {pool.submit(timing_row, b, i): (("timing", i), f"timing at slew {s} ns") for i, s in enumerate(bench.SLEWS)}
     jobs.update({pool.submit(constraint_table, b, kind, new): ((kind, new), f"{kind} table D={new}")
                  for kind in ("setup", "hold") for new in (1, 0)})
     jobs[pool.submit(pulse_widths, b)] = (("pulse", None), "minimum pulse width")
-    jobs[pool.submit(leakage_states, b)] = (("leakage", None), "leakage states")
+    jobs[pool.submit(hold_power, b)] = (("hold", None), "hold leakage")
+    jobs[pool.submit(settling, b)] = (("settling", None), "settling after a write")
     if cell.meta.get("hold_nodes"):
         jobs.update({pool.submit(retention, b, held): (("retention", held), f"retention holding {held}")
                      for held in (0, 1)})
@@ -468,19 +570,21 @@ def characterise(cell: Cell, corner, pool, tag="char") -> dict:
         got[key] = f.result()
         _progress(cell.name, corner.name, label, k, len(jobs))
     rows = [got[("timing", i)] for i in range(len(bench.SLEWS))]
-    arcs = {a: tuple(np.array([[row["arcs"][j][a][m] for j in range(len(bench.LOADS))] for row in rows])
-                     for m in range(3)) for a in rows[0]["arcs"][0]}
+    arcs = worst_arcs([row["arcs"] for row in rows], [row["inputs"]["passive"] for row in rows])
     passive = {key: np.array([row["inputs"]["passive"][key] for row in rows]) for key in rows[0]["inputs"]["passive"]}
-    point = rows[bench.SLEWS.index(bench.POINT_SLEW)]["inputs"]
+    i, j = bench.SLEWS.index(bench.POINT_SLEW), bench.LOADS.index(bench.POINT_LOAD)
     names = {"D": b.data, "G": b.enable}
     caps = {(names[p], 1 if edge == "rise" else 0): float(np.mean(qs)) / corner.vdd
-            for (p, edge), qs in point["charge"].items()}
-    kept = None
+            for (p, edge), qs in rows[i]["inputs"]["charge"].items()}
+    kept, held_for = None, math.inf
     if cell.meta.get("hold_nodes"):
-        kept = strike.retention_text(cell, corner, b.dut, [got[("retention", h)] for h in (0, 1)])
-    return {"name": cell.name, "meta": cell.meta, "area": gds_area(cell), "leakage": got[("leakage", None)],
-            "retention": kept,
-            "arcs": arcs, "passive": passive, "caps": caps, "pulse": got[("pulse", None)],
+        times = [got[("retention", h)] for h in (0, 1)]
+        kept, held_for = strike.retention_text(cell, corner, b.dut, times), min(times)
+    return {"name": cell.name, "meta": cell.meta, "area": gds_area(cell),
+            "leakage": leakage_states(b, got[("hold", None)], held_for),
+            "leakage_hold": min(bench.LEAK_HOLD, held_for), "retention": kept, "settling": got[("settling", None)],
+            "arcs": arcs, "histories": rows[i]["arcs"][j], "passive": passive, "caps": caps,
+            "pulse": got[("pulse", None)],
             "constraints": {(kind, new): got[(kind, new)] for kind in ("setup", "hold") for new in (1, 0)},
             "cost": Cost(b.processes, b.runs, time.monotonic() - start)}
 
@@ -490,27 +594,24 @@ def reference(cell: Cell, corner, pool, tag="char") -> dict:
     the kit's CDL netlist (not extracted)."""
     name = cell.meta["reference"]
     b = make_bench(KitCell(name), spice.dut(KitCell(name), "cdl"), corner, tag)
-
-    def point_timing():
-        point = (bench.POINT_SLEW, [bench.POINT_LOAD])
-        arcs = sequence_runs(b, "arcs_point", bench.ARC_SEQUENCE, *point)[0]["arcs"]
-        return dict(sequence_runs(b, "inputs_point", bench.INPUT_SEQUENCE, *point)[0], arcs=arcs)
     keys = [(kind, new) for kind in ("setup", "hold") for new in (1, 0)]
     point = (bench.POINT_SLEW,)
-    tim = pool.submit(point_timing)
+    arcs = pool.submit(arc_runs, b, "arcs_point", bench.POINT_SLEW, [bench.POINT_LOAD])
+    inputs = pool.submit(input_runs, b, "inputs_point", bench.POINT_SLEW)
     cons = [pool.submit(constraint_table, b, kind, new, point) for kind, new in keys]
     pulse = pool.submit(pulse_widths, b, point)
-    leak = leakage_states(b)
-    tim = tim.result()
-    arcs = {f"{'D' if p == 'D' else 'G'}_{q}": v for (p, q), v in tim["arcs"].items()}
+    hold = pool.submit(hold_power, b)
+    inputs = inputs.result()
+    split = {f"{p}_{q}": tuple(float(m[0, 0]) for m in v)
+             for (p, q), v in worst_arcs([arcs.result()], [inputs["passive"]]).items()}
     return {"name": name, "corner": corner.name, "area": lef_area(name),
-            "arcs": {a: (d, tr) for a, (d, tr, _) in arcs.items()},
-            "energy": {a: e for a, (_, _, e) in arcs.items()},
+            "arcs": {a: (d, tr) for a, (d, tr, _) in split.items()},
+            "energy": {a: e for a, (_, _, e) in split.items()},
             "caps": {f"{b.data if p == 'D' else b.enable}{1 if e == 'rise' else 0}": float(np.mean(qs)) / corner.vdd
-                     for (p, e), qs in tim["charge"].items()},
+                     for (p, e), qs in inputs["charge"].items()},
             "constraints": {f"{k}{n}": float(f.result()[0, 0]) for (k, n), f in zip(keys, cons)},
             "pulse": float(pulse.result()[0]),
-            "leakage": float(np.mean(list(leak.values())))}
+            "leakage": float(np.mean(list(leakage_states(b, hold.result()).values())))}
 
 
 def run_char(corner_name, cell_names=None, lib_dir=liberty.LIB_DIR, tag="char", with_reference=True) -> tuple:
@@ -528,6 +629,45 @@ def run_char(corner_name, cell_names=None, lib_dir=liberty.LIB_DIR, tag="char", 
     out = liberty.lib_path(corner.name, lib_dir)
     replace_file(out, liberty.library_text(corner, data))
     return out, data
+
+
+# ---- write histories and settling ----------------------------------------------------------
+
+HISTORY = ROOT / "reports" / "write_history.tsv"
+HISTORY_HEADER = "cell\tcorner\tarc\thistory\tdelay_ps\ttransition_ps\tenergy_fJ\n"
+SETTLING = ROOT / "reports" / "settling.tsv"
+SETTLING_HEADER = "cell\tcorner\twritten\tslowest_net\tsettled_us\n"
+
+
+def replace_corner_rows(path, header, corner_name, rows):
+    """Replaces one corner's rows (the second column) of a TSV report, keeping the others, in
+    cell and corner order."""
+    old = [line.split("\t") for line in path.read_text().splitlines()[1:]] if path.exists() else []
+    keep = [r for r in old if r[1] != corner_name] + [[str(x) for x in r] for r in rows]
+    order = {n: i for i, n in enumerate(spice.CORNERS)}
+    keep.sort(key=lambda r: (r[0], order[r[1]]))
+    replace_file(path, header + "".join("\t".join(r) + "\n" for r in keep))
+
+
+def history_rows(d, corner_name) -> list:
+    """The datasheet point's arcs of one characterise() result, per write history (energies
+    as they were simulated, before the input pin's share is taken out)."""
+    names = {"D": d["meta"]["data"], "G": d["meta"]["enable"]}
+    return [[d["name"], corner_name, f"{names[p]}->{d['meta']['output']} {q}", h,
+             f"{delay * 1e3:.2f}", f"{tr * 1e3:.2f}", f"{e * 1e3:.3f}"]
+            for (p, q, h), (delay, tr, e) in sorted(d["histories"].items())]
+
+
+def settling_rows(d, corner_name) -> list:
+    return [[d["name"], corner_name, v, net, ">" + f"{bench.SETTLE_TSTOP * 1e6:g}" if math.isinf(s) else f"{s * 1e6:.3g}"]
+            for v, (net, s) in sorted(d["settling"].items())]
+
+
+def read_tsv(path) -> list:
+    """A TSV report's rows as dicts."""
+    lines = path.read_text().splitlines()
+    head = lines[0].split("\t")
+    return [dict(zip(head, line.split("\t"))) for line in lines[1:]]
 
 
 # ---- cost report --------------------------------------------------------------------------
@@ -576,6 +716,9 @@ def char_command(args) -> int:
             print(f"wrote {strike.retention_path(d['name'], corner.name).relative_to(ROOT)}")
     write_cost(corner.name, {d["name"]: d["cost"] for d in data})
     print(f"wrote {COST.relative_to(ROOT)}")
+    replace_corner_rows(HISTORY, HISTORY_HEADER, corner.name, [r for d in data for r in history_rows(d, corner.name)])
+    replace_corner_rows(SETTLING, SETTLING_HEADER, corner.name, [r for d in data for r in settling_rows(d, corner.name)])
+    print(f"wrote {HISTORY.relative_to(ROOT)} and {SETTLING.relative_to(ROOT)}")
     if all(liberty.lib_path(c).exists() for c in spice.CORNERS):
         replace_file(verilog.VERILOG, verilog.verilog_text())
         print(f"wrote {verilog.VERILOG.relative_to(ROOT)}")

@@ -76,6 +76,7 @@ def _cell_section(cell):
         got = cols[len(corners) + i]
         mine = f"{got['G_rise']:.0f}/{got['G_fall']:.0f}" if got else NOT_RUN
         out.append(f"- {c.name}: this bench {mine}, kit reference figures {'/'.join(map(str, notes)) if notes else 'none'}")
+    out += ["", *_histories(cell, corners)]
     out += ["", *_hold_leakage(cell, corners)]
     out += ["", *_targets(cell)]
     out += ["", *_included(f"Sign-off ({cell.name}; filled by `python -m suhold check`)",
@@ -85,20 +86,52 @@ def _cell_section(cell):
 
 
 def _hold_leakage(cell, corners):
-    """Where the cell leaves nodes floating in hold, its hold-state leakage holds only while
-    they do: up to the retention time, per corner (reports/retention_<cell>_<corner>.txt)."""
+    """Where the cell leaves nodes floating in hold, its hold-state leakage grows as they drift
+    and holds for the hold the Liberty states; the retention time per corner
+    (reports/retention_<cell>_<corner>.txt)."""
     from .strike import retention_path
     nodes = cell.meta.get("hold_nodes") or []
     if not nodes:
         return [f"Hold-state leakage: {cell.name} leaves no node floating in hold; its leakage holds for "
                 "any length of hold."]
-    out = [f"Hold-state leakage: {cell.name} leaves {', '.join(nodes)} floating in hold; the hold states' "
-           "leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which "
-           "the node has drifted and the cell draws more (or has lost its state). Retention, by corner "
-           "(written by `python -m suhold char`):", ""]
+    out = [f"Hold-state leakage: {cell.name} leaves {', '.join(nodes)} floating in hold; as they drift the cell "
+           f"draws more, so the hold states' leakage (Liberty `when` with GATE low) is the worst over a hold of up "
+           f"to {bench.LEAK_HOLD * 1e6:g} us, or up to the retention time where that is shorter (after it the cell "
+           "has lost its state). Retention, by corner (written by `python -m suhold char`):", ""]
     for c in corners:
         path = retention_path(cell.name, c.name)
         out.append(f"- {c.name}: " + (path.read_text().strip().replace("\n", " ") if path.exists() else NOT_RUN))
+    return out
+
+
+def _histories(cell, corners):
+    """Each arc at the datasheet point after each write history, the spread between them, and
+    the cell's slowest internal node after a write (reports/write_history.tsv, settling.tsv)."""
+    from .char import HISTORY, SETTLING, read_tsv
+    from .strike import time_text
+    rows = [r for r in read_tsv(HISTORY) if r["cell"] == cell.name] if HISTORY.exists() else []
+    settle = [r for r in read_tsv(SETTLING) if r["cell"] == cell.name] if SETTLING.exists() else []
+    out = ["Write histories at the datasheet point (delay ps; energy fJ as simulated, the input pin's share "
+           "included); the Liberty keeps the worse:", "",
+           "| corner | arc | settled | just written | spread |", "|---|---|---|---|---|"]
+    by = {}
+    for r in rows:
+        by.setdefault((r["corner"], r["arc"]), {})[r["history"]] = r
+    for c in corners:
+        for (corner, arc), h in sorted(by.items()):
+            if corner != c.name or set(h) != set(bench.HISTORIES):
+                continue
+            s, j = (float(h[k]["delay_ps"]) for k in bench.HISTORIES)
+            es, ej = (float(h[k]["energy_fJ"]) for k in bench.HISTORIES)
+            out.append(f"| {c.name} | {arc} | {s:.1f} ps, {es:.2f} fJ | {j:.1f} ps, {ej:.2f} fJ | "
+                       f"{(j - s) / min(s, j) * 100:+.1f} % delay, {(ej - es) / min(es, ej) * 100:+.1f} % energy |")
+    if not by:
+        out.append(f"| {NOT_RUN} | | | | |")
+    out += ["", f"Slowest internal node after a write (the last within {bench.SETTLE_TOL * 100:g} % of VDD of its "
+                "DC level; `settled` is longer ago than this):", ""]
+    out += [f"- {r['corner']}, writing {r['written']}: {r['slowest_net']} after "
+            + (r["settled_us"] + " us" if r["settled_us"].startswith(">") else time_text(float(r["settled_us"]) * 1e-6))
+            for r in settle] or [f"- {NOT_RUN}"]
     return out
 
 
@@ -255,17 +288,29 @@ def datasheet_text():
            f"{p:g} ps in their tables (index {cs} ns), as in the kit's; each table value is the passing side "
            "of a search whose last bracket is narrower than "
            f"max({bench.SEARCH_TOL_ABS * 1e3:g} ps, {bench.SEARCH_TOL_REL * 100:g} %), passing meaning Q within "
-           f"{bench.RAIL_MARGIN * 100:g} % of its rail and the storage node (cell.toml storage_node) within "
-           f"{bench.RAIL_MARGIN * 100:g} % of a rail, {bench.SETTLE:g} ns after the last edge.",
+           f"{bench.RAIL_MARGIN * 100:g} % of its rail and the storage node (cell.toml storage_node) on the side of "
+           f"VDD/2 that holds Q's value, {bench.CON_SETTLE:g} ns after the last edge, or sooner where a cell's "
+           "storage node leaks away within microseconds ("
+           + (", ".join(f"{c.name}: {bench.constraint_wait(c.meta):g} ns" for c in cells if "constraint_wait_ns" in c.meta)
+              or "none") + "; its cell.toml says why): a settled "
+           "state, which the tests re-judge with ten times the wait. A GATE pulse counts only if it reaches the rail "
+           "(its 50 %-50 % width at least the 0-100 % ramp of its slew).",
+           "Write histories: every delay, transition and energy is the worse of two histories, the stored value "
+           "settled (the run starts from the DC operating point: longer ago than the cell's slowest internal "
+           "node needs, stated per cell) and just written (one period before: both input ramps, "
+           f"{bench.SETTLE:g} ns and {bench.LOAD_TIME:g} ns per pF of load); each cell states both per arc.",
            "Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: "
            "ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q: "
            "\"Facts about the kit's tools\", section \"Magic extraction and netgen\"). Kit Liberty: its tables interpolated at the same point.",
-           "Internal energy: what VDD delivers from the input edge until the next event, less the static "
-           "power over that time and, when Q rises, less load x VDD^2 (the load's switching energy, which "
-           "a power tool adds itself), as the kit's tables count it.",
-           "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; in hold the "
-           "nodes a cell leaves floating (cell.toml hold_nodes) are clamped at the level they were written to "
-           "and the clamps' power counted. Pin capacitance: the charge an "
+           "Internal energy, in the kit's split: an arc's energy is what VDD delivers from the input edge until "
+           "the next event, less the static power over that time, less load x VDD^2 when Q rises (the load's "
+           "switching energy, which a power tool adds itself), less the input pin's own energy for that edge "
+           "(the largest it draws in the states where Q does not switch), which the pin's internal_power lists; "
+           "a power tool adds the two.",
+           "Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty; transparent states at their "
+           f"DC operating point, hold states the worst VDD power of a transient from {bench.LEAK_FROM * 1e6:g} us to "
+           f"{bench.LEAK_HOLD * 1e6:g} us of hold (or the retention time, where shorter) from the written state. Pin "
+           "capacitance: the charge an "
            "input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other "
            "input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).", ""]
     for cell in cells:

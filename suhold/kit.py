@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 PDK_NAME = "ihp-sg13g2"
@@ -86,6 +87,6 @@ def run(cmd, run_dir: Path, log_name: str, check=True, input_text=None) -> subpr
 def replace_file(path: Path, text: str):
     """Writes text to path through a temporary name, so that a failed write loses nothing."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + f".tmp{os.getpid()}")
+    tmp = path.with_name(path.name + f".tmp{os.getpid()}.{threading.get_ident()}")   # one per writer thread
     tmp.write_text(text)
     os.replace(tmp, path)

@@ -142,6 +142,13 @@ def power_group(cell: Group, pin, related) -> Group:
     return found[0]
 
 
+def pin_energy(passive: dict, pin, edge):
+    """An input pin's own energy of an edge, as its unconditional internal_power lists it: the
+    largest of the edge's energies ({(pin, edge, state): pJ or [pJ per slew]}) over the states
+    in which it leaves the output alone (the kit's rule)."""
+    return np.max([e for (p, ed, _), e in passive.items() if p == pin and ed == edge], axis=0)
+
+
 def output_pin(cell: Group) -> str:
     return [p for p in cell.all("pin") if p.get("direction") == "output"][0].name
 
@@ -255,6 +262,13 @@ def resimulated(table, measured, kind) -> bool:
     return within(table, measured, kind, bench.RESIM_REL, bench.RESIM_TIME, bench.RESIM_ENERGY)
 
 
+def not_optimistic(table, measured, kind) -> bool:
+    """The write-history gate: a Liberty figure not below one history's by more than its
+    relative limit or floor ('time' ns, 'power' pJ), whichever is larger."""
+    floor = {"time": bench.HISTORY_TIME, "power": bench.HISTORY_ENERGY}.get(kind, 0.0)
+    return table >= measured - max(bench.HISTORY_REL * abs(measured), floor)
+
+
 def compare(committed: Group, fresh: Group) -> list:
     """Figures that fail the regeneration gate (times 1 % or 0.5 ps, energies 1 % or 0.05 fJ,
     everything else 1 %). Returns one-line messages (empty when the libraries agree)."""
@@ -299,6 +313,18 @@ def render(group, indent=0) -> list:
 
 def _when(pins, state):
     return "&".join(("" if v else "!") + p for p, v in zip(pins, state))
+
+
+def _other_states(other, q, listed) -> str:
+    """A `when` for the (other input, Q) levels not in listed: an input level whose both Q
+    levels are missing is that level alone."""
+    terms = []
+    for level in (1, 0):
+        missing = [qv for qv in (1, 0) if (level, qv) not in listed]
+        if len(missing) == 2:
+            terms.append(("" if level else "!") + other)
+        terms += [_when((other, q), (level, qv)) for qv in missing if len(missing) == 1]
+    return "|".join(terms)
 
 
 DELAY = f"delay_template_{len(bench.SLEWS)}x{len(bench.LOADS)}"
@@ -363,17 +389,23 @@ def library_text(corner, cells) -> str:
 
 
 def _cell(c):
-    """A latch cell's group: leakage per state; Q's arcs (delay, transition, energy); D's
-    constraints against the enable; the enable's minimum pulse width; each input's
-    capacitance and the energy of its edges that leave Q alone, per state."""
+    """A latch cell's group: dont_use where its row or cell.toml says; leakage per state; Q's
+    arcs (delay, transition, and energy less the input pin's own); D's constraints against the
+    enable; the enable's minimum pulse width; each input's capacitance, the energy of its edges
+    that leave Q alone per state, and in the other states its own share of the edges that switch Q."""
     m = c["meta"]
     d, g, q = m["data"], m["enable"], m["output"]
     names = {"D": d, "G": g}
     S, L, C = bench.SLEWS, bench.LOADS, bench.CON_SLEWS
     items = [f"area : {c['area']:.6g};", f'cell_footprint : "{c["name"].rsplit("_", 1)[0]}";']
-    if c.get("retention"):
-        items.append(f"/* The hold states' leakage is valid up to the retention time. "
-                     f"{' '.join(c['retention'].split())} */")
+    reason = m.get("dont_use") or ("a test-only cell" if m.get("use") == "test-only" else None)
+    if reason:
+        items += [f"/* dont_use: {reason}. Synthesis and placement leave it alone; a designer who wants it "
+                  "instantiates it by name, or takes it back with OpenROAD's unset_dont_use. */", "dont_use : true;"]
+    hold = f"{c['leakage_hold'] * 1e6:.3g} us"
+    items.append(f"/* Leakage with {g} low: the worst over a hold of up to {hold}, by transient from the written "
+                 f"state{' (the retention time at this corner)' if c['leakage_hold'] < bench.LEAK_HOLD else ''}."
+                 + (f" {' '.join(c['retention'].split())}" if c.get("retention") else "") + " */")
     items.append(f"cell_leakage_power : {np.mean(list(c['leakage'].values())):.6g};")
     items += [("leakage_power ()", [f"value : {pw:.6g};", f'when : "{_when((d, g, q), state)}";'])
               for state, pw in c["leakage"].items()]
@@ -412,6 +444,12 @@ def _cell(c):
         for (other_level, q_level), edges in sorted(by_state.items(), reverse=True):
             body.append(("internal_power ()", [f'when : "{_when((names[other], q), (other_level, q_level))}";'] + [
                 table(f"{edge}_power", PASSIVE, S, [], edges[edge]) for edge in ("rise", "fall")]))
+        # every other state (an edge that switches Q): the pin's own share, which the arc leaves
+        # out. A `when` that covers just those states, not an unconditional group: OpenSTA adds an
+        # unconditional group for every edge on top of the conditional ones (each weighted by the
+        # time its state holds), so only groups covering each state once add up
+        body.append(("internal_power ()", [f'when : "{_other_states(names[other], q, set(by_state))}";'] + [
+            table(f"{edge}_power", PASSIVE, S, [], pin_energy(c["passive"], p, edge)) for edge in ("rise", "fall")]))
         items.append((f"pin ({names[p]})", body))
     items.append(("latch (IQ,IQN)", [f'data_in : "{d}";', f'enable : "{g}";']))
     return (f"cell ({c['name']})", items)

@@ -34,5 +34,6 @@ def pytest_runtest_logreport(report):
 def pytest_sessionfinish(session):
     """The outcomes of a run over the whole suite, for `python -m suhold unmet --outcomes`
     (a row of the specification whose test did not pass is not built)."""
-    if _OUTCOMES and not session.config.option.collectonly:
+    worker = hasattr(session.config, "workerinput")      # a pytest-xdist worker: the controller writes them
+    if _OUTCOMES and not session.config.option.collectonly and not worker:
         replace_file(OUTCOMES, json.dumps(dict(sorted(_OUTCOMES.items())), indent=1) + "\n")

@@ -1,10 +1,10 @@
 """The fine reference that test_liberty keeps for su_sehlat_1 at typ: the GATE->Q cell_rise and
 rise_transition tables (every slew and load) and the setup table of D rising. Same benches as
-char (suhold.char: the same stimulus, sequence and pass rule), solved finely and alone: a
-0.5 ps step ceiling with reltol 1e-6 (char: 50 ps, 1e-5, and a tight charge tolerance in the
-timing runs), one session per point, and each setup point searched from a +-4 ns bracket
-around 0 down to 0.02 ps (char: a bracket predicted from the table's neighbours, down to
-max(0.2 ps, 0.2 %)).
+char (suhold.char: the same stimulus, sequences, write histories and pass rule), solved finely
+and alone: reltol 1e-6 and a 0.5 ps step ceiling in the timing runs, 0.1 ns in the setup trials
+(char: reltol 1e-5 with a tight charge tolerance, 50 ps and 1 ns), one session per point, and
+each setup point searched from a +-4 ns bracket around 0 down to 0.02 ps (char: a bracket
+predicted from the table's neighbours, down to max(0.2 ps, 0.2 %)).
 
     python tests/fine_reference.py      # writes tests/cases/fine_reference.tsv (about 8 min on 6 cores)
 """
@@ -30,8 +30,8 @@ def _bench(dut_):
 def timing_point(job):
     dut_, i, j = job
     b = _bench(dut_)
-    run = char.sequence_runs(b, f"arcs_{i}{j}", bench.ARC_SEQUENCE, bench.SLEWS[i], [bench.LOADS[j]])[0]
-    delay, trans, _ = run["arcs"][("G", "rise")]
+    run = char.arc_runs(b, f"arcs_{i}{j}", bench.SLEWS[i], [bench.LOADS[j]])[0]
+    delay, trans = (max(run[("G", "rise", h)][m] for h in bench.HISTORIES) for m in (0, 1))
     return [("GATE_Q_cell_rise", i, j, delay), ("GATE_Q_rise_transition", i, j, trans)]
 
 

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from suhold import bench, char, liberty, spice
+from suhold import bench, char, liberty, spec, spice
 from suhold.kit import BUILD, ROOT
 
 CORNERS = list(spice.CORNERS)
@@ -49,14 +49,15 @@ def count_tables(lib):
 
 def test_committed_liberty_matches_a_fresh_run(fresh):
     """At every corner, every latch: 4 delay and 4 transition tables, 4 constraint tables, a
-    pulse-width table, 4 output energy tables and 2 x 2 x 2 input energy tables, a leakage per
-    state; and every figure within the regeneration gate of the fresh run."""
+    pulse-width table, 4 output energy tables and 2 x 3 x 2 input energy tables (two hold states
+    and every other state per input), a leakage per state; and every figure within the
+    regeneration gate of the fresh run."""
     for corner in CORNERS:
         lib = committed(corner)
         for cell in lib.all("cell"):
             n = {k: v for (c, k), v in count_tables(lib).items() if c == cell.name}
             assert n == {"cell_rise": 2, "cell_fall": 2, "rise_transition": 2, "fall_transition": 2,
-                         "rise_constraint": 3, "fall_constraint": 2, "rise_power": 6, "fall_power": 6}, (corner, n)
+                         "rise_constraint": 3, "fall_constraint": 2, "rise_power": 8, "fall_power": 8}, (corner, n)
             assert len(cell.all("leakage_power")) == len(bench.LEAK_STATES)
     assert liberty.compare_corners({c: committed(c) for c in CORNERS}, {c: fresh[c][0] for c in CORNERS}) == []
 
@@ -187,3 +188,76 @@ def test_char_bad_input_is_one_error_line(args, message):
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("suhold char: error:") and message in lines[0], p.stderr
     assert p.stdout == ""
+
+
+def test_bench_settings_are_the_specification_values():
+    """The bench's hold for leakage, the write-history gate and the re-judging wait are the
+    specification's (limit.hold-leakage, limit.write-history, limit.settled-constraints)."""
+    assert bench.LEAK_HOLD == spec.limit("limit.hold-leakage", "hold_us") / 1e6 == 100e-6
+    assert (bench.HISTORY_REL, bench.HISTORY_TIME, bench.HISTORY_ENERGY) == (0.02, 0.001, 0.0001)
+    assert (spec.limit("limit.write-history", "rel"), spec.limit("limit.write-history", "time_ps"),
+            spec.limit("limit.write-history", "energy_fJ")) == (0.02, 1.0, 0.1)
+    assert (bench.REJUDGE_REL, bench.REJUDGE_TIME, bench.REJUDGE_FACTOR) == (0.01, 0.001, 10)
+    assert bench.HISTORIES == ("settled", "just written")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pulse_widths_reach_the_rail(corner):
+    """Every min_pulse_width value is at least the 0-100 % ramp of its slew (a pulse that
+    reaches the rail), at every slew of every cell's table."""
+    for cell in committed(corner).all("cell"):
+        i1, _, v = liberty.timing_group(cell, "GATE", "GATE", "min_pulse_width").one("rise_constraint").table()
+        short = [(s, w) for s, w in zip(i1, v) if w < s / bench.SLEW_FRACTION]
+        assert not short, (cell.name, short)
+
+
+def test_leakage_comment_states_the_hold():
+    """Each cell's Liberty states the hold its hold-state leakage holds for."""
+    for corner in CORNERS:
+        text = liberty.lib_path(corner).read_text()
+        for cell in committed(corner).all("cell"):
+            body = text[text.index(f"cell ({cell.name})"):]
+            assert re.search(r"Leakage with GATE low: the worst over a hold of up to [0-9.]+ us", body[:2000]), \
+                (corner, cell.name)
+
+
+# ---- dont_use -----------------------------------------------------------------------------
+
+LATCH_RTL = """module latches(input d1, d2, en1, en2, output reg q1, output reg q2);
+  always @* if (en1) q1 = d1;
+  always @* if (en2) q2 = d2;
+endmodule
+"""
+
+
+def _mapped_latches(tmp_path, libs):
+    """The cells Yosys dfflibmap picks for a small RTL with two latches, given the libraries."""
+    rtl = tmp_path / "latches.v"
+    rtl.write_text(LATCH_RTL)
+    stat = tmp_path / "stat.txt"
+    script = (f"read_verilog {rtl}; proc; opt; techmap; opt; "
+              + " ".join(["dfflibmap"] + [f"-liberty {lib}" for lib in libs]) + f"; tee -q -o {stat} stat")
+    p = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, text=True, capture_output=True)
+    assert p.returncode == 0, p.stderr[-2000:]
+    return re.findall(r"^\s+\d+\s+((?:sg13g2|su)_\w+)$", stat.read_text(), re.M)
+
+
+def test_synthesis_picks_no_dont_use_cell(tmp_path):
+    """Yosys dfflibmap over the kit's Liberty and ours maps the RTL's latches onto none of our
+    dont_use cells (limit.dont-use), and each such cell states why in its Liberty; without the
+    attribute it would pick su_dynlat_1 (the smallest latch), which the damaged copy shows."""
+    from suhold.datasheet import kit_lib
+    ours = liberty.lib_path("typ")
+    lib = committed("typ")
+    dont = [c.name for c in lib.all("cell") if c.get("dont_use") == "true"]
+    assert "su_dynlat_1" in dont
+    text = ours.read_text()
+    for name in dont:
+        body = text[text.index(f"cell ({name})"):][:1500]
+        assert re.search(r"/\* dont_use: .{20,}\*/", body), name
+    kit = liberty.kit_lib_path(spice.corner("typ"))
+    picked = _mapped_latches(tmp_path, [kit, ours])
+    assert picked and not set(picked) & set(dont), picked
+    damaged = tmp_path / "no_dont_use.lib"
+    damaged.write_text(text.replace("dont_use : true;", ""))
+    assert "su_dynlat_1" in _mapped_latches(tmp_path, [kit, damaged])

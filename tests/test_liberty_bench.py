@@ -3,6 +3,7 @@
 of the Liberty with one entry doubled or halved, rise read where fall belongs, the related
 edge or the timing_sense swapped, is caught."""
 import copy
+import dataclasses
 import functools
 import re
 
@@ -18,7 +19,16 @@ CASES = [(c.name, corner) for c in all_cells() for corner in spice.CORNERS]
 
 def problems(lib, name, corner):
     return liberty_bench.check_cell(lib.one("cell", name), dut(name), spice.corner(corner), get_cell(name).meta,
-                                    bench.POINT_SLEW, bench.POINT_LOAD)
+                                    bench.POINT_SLEW, bench.POINT_LOAD, hold_us(name, corner))
+
+
+def hold_us(name, corner):
+    """The hold (us) the Liberty's hold-state leakage holds for: the specification's, or the
+    retention time where that is shorter."""
+    hold = bench.LEAK_HOLD * 1e6
+    if not get_cell(name).meta.get("hold_nodes"):
+        return hold
+    return min([hold] + [t for t in retention_figures(name, corner)[0].values() if t is not None])
 
 
 def committed(corner):
@@ -65,7 +75,8 @@ NAME, CORNER = "su_dynlat_1", "typ"
 def _comparisons(corner):
     """su_dynlat_1's figures at one corner beside the bench's, measured once a session."""
     return tuple(liberty_bench.measure_cell(committed(corner).one("cell", NAME), dut(NAME), spice.corner(corner),
-                                      get_cell(NAME).meta, bench.POINT_SLEW, bench.POINT_LOAD)[0])
+                                            get_cell(NAME).meta, bench.POINT_SLEW, bench.POINT_LOAD,
+                                            hold_us(NAME, corner))[0])
 
 
 def _planted(corner, pick, value):
@@ -79,7 +90,7 @@ def _planted(corner, pick, value):
         if c == corner:
             comps = list(comps)
             cmp = comps[hit[0]]
-            comps[hit[0]] = liberty_bench.Comparison(cmp.what, value(cmp.measured), cmp.measured, cmp.kind)
+            comps[hit[0]] = dataclasses.replace(cmp, table=value(cmp.measured))
             picked = cmp
         out += [f"{c}: {p}" for p in liberty_bench.problems(comps)]
     return out, picked
@@ -98,15 +109,152 @@ def test_resimulation_one_corner_just_past_its_limit(corner, term, change, caugh
     40 ps: the absolute term) 1.2 times the absolute limit off (2.4 ps), fails at that corner
     alone and names the entry; 0.9 and 0.8 times (4.5 %, 1.6 ps) pass everywhere."""
     if term == "relative":
-        pick = lambda c: "from D combinational" in c.what and " cell_fall " in c.what
+        pick = lambda c: "from D combinational" in c.what and " cell_fall " in c.what and c.gate == "resim"
         value = lambda m: m * change
     else:
-        pick = lambda c: "from GATE rising_edge" in c.what and " fall_transition " in c.what
+        pick = lambda c: "from GATE rising_edge" in c.what and " fall_transition " in c.what and c.gate == "resim"
         value = lambda m: m + change
     bad, picked = _planted(corner, pick, value)
     assert (picked.measured > 0.04) == (term == "relative"), picked
     assert bad == ([f"{corner}: {picked.what}: table {value(picked.measured):.6g}, bench {picked.measured}"]
                    if caught else []), bad
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+@pytest.mark.parametrize("term, change, caught", [
+    ("relative", 1 - 1.1 * bench.HISTORY_REL, True), ("relative", 1 - 0.9 * bench.HISTORY_REL, False),
+    ("relative", 1 + 1.1 * bench.HISTORY_REL, False),
+    ("absolute", -1.2 * bench.HISTORY_TIME, True), ("absolute", -0.8 * bench.HISTORY_TIME, False),
+    ("absolute", 1.2 * bench.HISTORY_TIME, False)])
+def test_history_one_corner_just_past_its_limit(corner, term, change, caught):
+    """2 % or 1 ps below one history, the larger (limit.write-history, one-sided: a table above
+    a history is not optimistic), over the three corners: D->Q cell_fall against its just-written
+    history (above 50 ps: the relative term) 1.1 times the relative limit below (2.2 %), or
+    GATE->Q fall_transition against its settled history (below 50 ps: the absolute term) 1.2
+    times the absolute limit below (1.2 ps), fails at that corner alone naming the entry and
+    history; 0.9 and 0.8 times below (1.8 %, 0.8 ps), or above, pass everywhere."""
+    if term == "relative":
+        pick = lambda c: "from D combinational" in c.what and " cell_fall " in c.what and c.what.endswith("(just written)")
+        value = lambda m: m * change
+    else:
+        pick = lambda c: "from GATE rising_edge" in c.what and " fall_transition " in c.what and c.what.endswith("(settled)")
+        value = lambda m: m + change
+    bad, picked = _planted(corner, pick, value)
+    assert (picked.measured > 0.05) == (term == "relative"), picked
+    assert bad == ([f"{corner}: {picked.what}: table {value(picked.measured):.6g} below the bench's {picked.measured}"]
+                   if caught else []), bad
+
+
+def test_a_table_from_the_favourable_history_is_caught():
+    """su_sehlat_1 at slow, D->Q rise at the datasheet point: the bench's settled and
+    just-written histories differ by more than the write-history gate, so a table taken from
+    the more favourable one fails it against the other, while the committed table passes both."""
+    name, corner = "su_sehlat_1", "slow"
+    t = liberty.timing_group(committed(corner).one("cell", name), "Q", "D")
+    got = liberty_bench.arc(dut(name), spice.corner(corner), get_cell(name).meta, t, bench.POINT_SLEW,
+                            bench.POINT_LOAD)[("rise", "delay")]
+    assert set(got) == {"settled", "just written"}, got
+    worst, best = max(got.values()), min(got.values())
+    assert not liberty.not_optimistic(best, worst, "time"), got
+    table = liberty.value_at(t.one("cell_rise"), bench.POINT_SLEW, bench.POINT_LOAD)
+    assert all(liberty.not_optimistic(table, v, "time") for v in got.values()), (table, got)
+
+
+# ---- constraints on a settled state: ten times the wait --------------------------------------
+
+REJUDGE_POINTS = ((0, 0), (1, 2), (3, 3))   # (constrained slew, related slew) indices of each table
+
+
+def _long_wait(name):
+    """ns: ten times the cell's wait (limit.settled-constraints)."""
+    return bench.REJUDGE_FACTOR * bench.constraint_wait(get_cell(name).meta)
+
+
+def rejudge(name, corner, timing, edge, value, i, j, tol=None):
+    """(right just beyond the table value, right just within it) with ten times the wait: the
+    value stands if (True, False). tol: how far either side (the gate's by default)."""
+    i1, i2, _ = timing.one(f"{edge}_constraint").table()
+    tol = tol if tol is not None else max(bench.REJUDGE_REL * abs(value), bench.REJUDGE_TIME)
+    return tuple(liberty_bench.constraint_ends_right(dut(name), spice.corner(corner), get_cell(name).meta, timing,
+                                                     edge, value + s * tol, i1[i], i2[j], wait=_long_wait(name))
+                 for s in (1, -1))
+
+
+def _tables(lib, name):
+    return [(t, edge) for t in lib.one("cell", name).one("pin", "D").all("timing") for edge in ("rise", "fall")]
+
+
+def restores(name) -> bool:
+    """The cell drives its storage node in hold (it is not among the nodes it leaves floating)."""
+    meta = get_cell(name).meta
+    return meta["storage_node"] not in meta.get("hold_nodes", [])
+
+
+@pytest.mark.parametrize("name, corner", [(n, c) for n, c in CASES if restores(n)])
+def test_constraints_stand_with_ten_times_the_wait(name, corner):
+    """Three points of every setup and hold table of a cell that restores its storage node,
+    re-judged with ten times its wait (limit.settled-constraints): the latch ends right 1 % or
+    1 ps (the larger) beyond the table value and wrong as much within it. (A dynamic node left
+    near its inverter's threshold keeps Q between the rails while it leaks: no wait settles it;
+    the specification lists that as unmet.)"""
+    bad = []
+    for t, edge in _tables(committed(corner), name):
+        vals = t.one(f"{edge}_constraint").table()[2]
+        for i, j in REJUDGE_POINTS:
+            got = rejudge(name, corner, t, edge, float(vals[i, j]), i, j)
+            if got != (True, False):
+                bad.append((t.get("timing_type"), edge, (i, j), float(vals[i, j]), got))
+    assert not bad, bad
+
+
+def _boundary(name, corner, timing, edge, value, i, j):
+    """The boundary at ten times the wait, bisected from +-2 gates around the table value to a
+    thousandth of the gate."""
+    tol = max(bench.REJUDGE_REL * abs(value), bench.REJUDGE_TIME)
+    i1, i2, _ = timing.one(f"{edge}_constraint").table()
+    right = lambda x: liberty_bench.constraint_ends_right(dut(name), spice.corner(corner), get_cell(name).meta,
+                                                          timing, edge, x, i1[i], i2[j], wait=_long_wait(name))
+    lo, hi = value - 2 * tol, value + 2 * tol
+    assert right(hi) and not right(lo), (value, tol)
+    while hi - lo > tol / 1000:
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if right(mid) else (mid, hi)
+    return (lo + hi) / 2
+
+
+REJUDGE_CELL = "su_sehlat_1"
+REJUDGE_CORNERS = {"relative": "typ", "absolute": "fast"}
+
+
+@functools.cache
+def _rejudge_case(term):
+    """su_sehlat_1: the hold table of D rising at typ (relative term: a point beyond 100 ps, where
+    1 % is the larger) or at fast (absolute term: a point within 100 ps), the boundary at ten
+    times the wait at that point, and the table."""
+    corner = REJUDGE_CORNERS[term]
+    t = _timing(committed(corner), "D", "hold_falling", REJUDGE_CELL)
+    vals = t.one("rise_constraint").table()[2]
+    k = next(k for k, (i, j) in enumerate(REJUDGE_POINTS) if (abs(vals[i, j]) > 0.1) == (term == "relative"))
+    i, j = REJUDGE_POINTS[k]
+    return t, k, _boundary(REJUDGE_CELL, corner, t, "rise", float(vals[i, j]), i, j)
+
+
+@pytest.mark.parametrize("term, side, factor, caught", [
+    (term, side, f, f > 1) for term in ("relative", "absolute") for side in (1, -1) for f in (1.1, 0.9)])
+def test_rejudging_one_table_just_past_its_limit(term, side, factor, caught):
+    """One point of a table set 1.1 times the gate (1.1 %, or 1.1 ps) above or below the
+    boundary found with ten times the wait fails that point alone while the table's other two
+    points (their committed values) stand; 0.9 times stands."""
+    t, k, b = _rejudge_case(term)
+    corner = REJUDGE_CORNERS[term]
+    vals = t.one("rise_constraint").table()[2]
+    gate = bench.REJUDGE_REL * abs(b) if term == "relative" else bench.REJUDGE_TIME
+    assert (bench.REJUDGE_REL * abs(b) > bench.REJUDGE_TIME) == (term == "relative")
+    got = []
+    for n, (i, j) in enumerate(REJUDGE_POINTS):
+        value = b + side * factor * gate if n == k else float(vals[i, j])
+        got.append(rejudge(REJUDGE_CELL, corner, t, "rise", value, i, j) == (True, False))
+    assert got == [n != k or not caught for n in range(len(REJUDGE_POINTS))], got
 
 
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
@@ -122,12 +270,12 @@ def test_pin_capacitance_one_pin_just_past_its_limit(corner, pin, factor, caught
                    if caught else []), bad
 
 
-def _cell(lib):
-    return lib.one("cell", NAME)
+def _cell(lib, name=NAME):
+    return lib.one("cell", name)
 
 
-def _timing(lib, pin, ttype):
-    return next(t for t in _cell(lib).one("pin", pin).all("timing") if t.get("timing_type") == ttype)
+def _timing(lib, pin, ttype, name=NAME):
+    return next(t for t in _cell(lib, name).one("pin", pin).all("timing") if t.get("timing_type") == ttype)
 
 
 def _scale_table(group, factor):

@@ -18,11 +18,11 @@ module su_dynlat_1 (D, GATE, Q);
     q_state <= 1'bx;
   assign Q = q_state;
   specify
-    (D => Q) = (0.0939168:0.127975:0.185048, 0.100507:0.141789:0.207209);
-    (GATE => Q) = (0.0961847:0.135212:0.199361, 0.119335:0.175864:0.263202);
-    $setuphold(negedge GATE, posedge D, 0.105055:0.141117:0.200805, -0.0164401:-0.0305974:-0.0456047, notifier);
-    $setuphold(negedge GATE, negedge D, 0.0723652:0.104939:0.153928, 0.015659:0.0160732:0.0182152, notifier);
-    $width(posedge GATE, 0.135:0.174041:0.24012, 0, notifier);
+    (D => Q) = (0.0939168:0.127975:0.185048, 0.100507:0.141789:0.20721);
+    (GATE => Q) = (0.0961849:0.135212:0.19936, 0.119335:0.175864:0.263203);
+    $setuphold(negedge GATE, posedge D, 0.062355:0.085972:0.121463, -0.0476454:-0.0683521:-0.0968741, notifier);
+    $setuphold(negedge GATE, negedge D, 0.0305064:0.0438354:0.0649919, -0.0153992:-0.0234378:-0.036025, notifier);
+    $width(posedge GATE, 0.172241:0.188984:0.219727, 0, notifier);
   endspecify
 endmodule
 
@@ -39,10 +39,10 @@ module su_sehlat_1 (D, GATE, Q);
     q_state <= 1'bx;
   assign Q = q_state;
   specify
-    (D => Q) = (0.194406:0.322502:0.549016, 0.18349:0.309888:0.529577);
-    (GATE => Q) = (0.177705:0.293183:0.498554, 0.17851:0.311687:0.547917);
-    $setuphold(negedge GATE, posedge D, 0.124023:0.184651:0.323029, -0.116392:-0.157898:-0.214824, notifier);
-    $setuphold(negedge GATE, negedge D, 0.106939:0.166777:0.283213, -0.0962178:-0.143109:-0.227871, notifier);
-    $width(posedge GATE, 0.146207:0.237702:0.382621, 0, notifier);
+    (D => Q) = (0.196389:0.336898:0.583985, 0.183697:0.309895:0.529567);
+    (GATE => Q) = (0.177704:0.293182:0.498517, 0.17851:0.311685:0.547918);
+    $setuphold(negedge GATE, posedge D, 0.121979:0.17223:0.255163, -0.121721:-0.171971:-0.254841, notifier);
+    $setuphold(negedge GATE, negedge D, 0.105599:0.15687:0.247378, -0.105404:-0.156674:-0.24697, notifier);
+    $width(posedge GATE, 0.362071:0.255867:0.351801, 0, notifier);
   endspecify
 endmodule

@@ -17,7 +17,8 @@ The specification (`spec.toml`, rendered in `SPEC.md`) holds every cell still to
 ## On a fresh machine
 
     make check     # main job: draws every cell (make cells) and signs each off
-    make test      # installs the test requirements, then runs every test (what .ci/run calls)
+    make test      # installs the test requirements (pytest, pytest-xdist), then runs every test,
+                   # one file per worker on the cores it may use (what .ci/run calls)
 
 Both need the machine's tools as this kind of machine ships them: KLayout, Magic, ngspice 45,
 Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`), OpenSTA and the kit under `$PDK_ROOT`.
@@ -91,16 +92,29 @@ Per latch, as the kit's `sg13g2_dlhq_1` has it, on the Magic-extracted netlist: 
 transition tables (7 x 7: input slew 18.6 ps to 2.5074 ns, load 1 fF to 0.3 pF, 10 fF among
 them); setup and hold of D against GATE falling, rise and fall (4 x 4, both slews 18.6 ps to
 2.5074 ns); `min_pulse_width` of GATE high (4 slews); internal energy per output arc (7 x 7)
-and per input edge that leaves Q alone, with its `when` state (7 slews); leakage per `when`
-state and `cell_leakage_power`; pin capacitance, rise and fall; `max_transition` and
-`max_capacitance` at the tables' edges. A cell that leaves a node floating in hold states its
-retention time (reports/retention_<cell>_<corner>.txt, and a comment in its Liberty group):
-its hold-state leakage is valid only that long, as the datasheet says.
+and per input edge, with its `when` state where Q stays and unconditionally for the states
+where Q switches (7 slews); leakage per `when` state and `cell_leakage_power`; pin
+capacitance, rise and fall; `max_transition` and `max_capacitance` at the tables' edges.
+What each holds for:
+- Any write history: every delay, transition and energy is the worse of a stored value settled
+  (from the DC point; reports/settling.tsv gives each cell's slowest internal node after a
+  write) and one just written; reports/write_history.tsv and the datasheet give both per arc.
+- A settled state: setup, hold and pulse-width trials are judged 300 ns after their last edge;
+  a GATE pulse counts only if it reaches the rail.
+- The hold it states: a hold state's leakage is the worst over a hold of up to 100 us by
+  transient, or the retention time where shorter (reports/retention_<cell>_<corner>.txt and a
+  comment in the cell's Liberty group).
+- A power tool's sum: energies in the kit's split (an arc's energy less the input pin's own,
+  which the pin lists), so that OpenSTA's report_power adds up to what ngspice draws.
+- Synthesis: a cell whose state is dynamic (su_dynlat_1) or test-only carries `dont_use`, with
+  the reason in a comment: Yosys and OpenROAD leave it alone unless a designer instantiates it
+  by name (or takes it back with OpenROAD's `unset_dont_use`).
 
 How char stays cheap: each table or search is one ngspice process in pipe mode
 (`spice.Session`) whose inputs (B sources of time) take their edge times, ramps and levels
 from control sources that `alter` re-sets between analyses; transients leave the step to
-ngspice's error control; one transient per (slew, load) gives all four arcs; a setup, hold or
+ngspice's error control; four transients per (slew, load) give all four arcs after both
+histories; a setup, hold or
 pulse-width search starts from a bracket predicted by the table's points already found. reports/char_cost.md
 states the processes (at most 150 per cell and corner), analyses and wall time per cell and
 corner. The tests keep a fine reference for two tables (`tests/fine_reference.py`,

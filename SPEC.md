@@ -77,6 +77,15 @@ Every cell also has VDD and VSS.
 | limit.resimulation | every Liberty entry type of a cell re-simulated by the tests' own bench lies within 5 % of its table, or 2 ps (an energy 0.5 fJ), whichever is larger | rel = 0.05; time_ps = 2.0; energy_fJ = 0.5 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty.py::test_resimulation_gate_just_past_its_limits<br>tests/test_liberty_bench.py::test_resimulation_one_corner_just_past_its_limit<br>tests/test_liberty_bench.py::test_pin_capacitance_one_pin_just_past_its_limit | Statement of work, section "CI must run this check" |
 | limit.verilog-delays | the Verilog view's delays and checks come from the Liberty files |  |  | tests/test_verilog_views.py::test_specify_values_are_the_liberty_values | Statement of work, section "CI must run this check" |
 | limit.char-cost | characterisation runs at most this many ngspice processes per cell and corner | processes = 150 |  | tests/test_liberty.py::test_cost_is_within_budget_and_as_reported | library standard (characterisation cost) |
+| limit.write-history | every delay, transition and energy of the Liberty is the worst over write histories: against each history the tests' bench takes on its own (the stored value settled since the DC point, and just written by a D edge one period of its own before), no table value lies below the bench's by more than 2 %, or 1 ps (an energy 0.1 fJ), whichever is larger | rel = 0.02; time_ps = 1.0; energy_fJ = 0.1 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty_bench.py::test_history_one_corner_just_past_its_limit<br>tests/test_liberty_bench.py::test_a_table_from_the_favourable_history_is_caught | library standard (write histories) |
+| limit.settled-constraints | setup, hold and minimum pulse width are judged on a settled state: for each cell that restores its storage node, three points of each constraint table, re-judged with ten times the wait, lie within 1 % of the table or 1 ps, whichever is larger | rel = 0.01; time_ps = 1.0; wait_factor = 10 |  | tests/test_liberty_bench.py::test_constraints_stand_with_ten_times_the_wait<br>tests/test_liberty_bench.py::test_rejudging_one_table_just_past_its_limit | library standard (settled constraints) |
+| limit.settled-constraints-dynamic | the constraint tables of a cell whose storage node floats in hold (su_dynlat_1) judged on a settled state: a write that leaves the node near its output inverter's threshold keeps Q between the rails while the node leaks, so the verdict moves with the wait (re-judged with ten times its 3 ns wait, points of su_dynlat_1's tables at every corner move by more than 1 % or 1 ps); a verdict that stands for such a node is still to be found |  | su_dynlat_1 | none | library standard (settled constraints) |
+| limit.hold-leakage | a hold state's leakage is the worst VDD power over a hold of up to this long, or the retention time where shorter, by transient from the written state; the tests' bench reads every hold state at 1, 10 and 100 us within it | hold_us = 100 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty.py::test_bench_settings_are_the_specification_values | library standard (hold leakage) |
+| limit.pulse-swing | a minimum pulse width counts only a GATE pulse that reaches the rail (its 50 %-50 % width at least the 0-100 % ramp of its slew), at every slew of the table |  |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty.py::test_pulse_widths_reach_the_rail | library standard (minimum pulse width) |
+| limit.kit-power-split | internal power in the kit's split (an arc's energy less the input pin's own, which the pin lists in every state): char's bench on sg13g2_dlhq_1's netlist reproduces the kit's internal_power tables within 5 % at three points per corner | rel = 0.05 |  | none | Facts about the kit's tools, as measured on kit cells, section "More measured facts" |
+| limit.power-sum | OpenSTA's report_power, from the Liberty (the kit's for sg13g2_dlhq_1) and the activity of a fixed vector sequence, lies within 5 % of the energy ngspice draws from VDD for the same sequence | rel = 0.05 |  | tests/test_power.py::test_sta_power_adds_up_to_the_simulated_energy | library standard (power that adds up) |
+| limit.dont-use | a cell whose state is dynamic, or a test-only cell, carries dont_use in the Liberty, with the reason; Yosys dfflibmap over the kit's Liberty and ours maps no latch of an RTL onto one |  |  | tests/test_liberty.py::test_synthesis_picks_no_dont_use_cell | library standard (dont_use) |
+| limit.ci-two-cores | CI on a machine with two cores ends within this many minutes | minutes = 25 |  | none | library standard (characterisation cost) |
 | limit.block | OpenROAD places and routes a block that uses every row cell; its merged GDS passes the kit's DRC and LVS, OpenSTA reads the Liberty files and finds no negative setup or hold slack at the corners named, and a gate-level simulation of the routed netlist matches the RTL | sta_corners = ['typ', 'slow']; slack_ns = 0.0; clock_period_ns = 5.0; derates = 0; spef_per_corner = 6_final.spef | su_sehlat_1, su_sehmst_1, su_slv2_1, su_esdff_1, su_dynlat_1 | tests/test_block.py::test_step_passes<br>tests/test_block.py::test_block_figures<br>tests/test_block.py::test_sta_one_corner_just_past_zero_slack | Statement of work, section "CI must run this check (for row cells, OpenSTA ... OpenROAD)" |
 | limit.nokit | a run or a test that finds no ihp-sg13g2 kit fails with the word nokit |  |  | tests/test_kit.py::test_check_without_kit_says_nokit<br>tests/test_kit.py::test_tests_without_kit_fail_with_nokit | Statement of work, section "CI must run this check (A test of an unknown kit calls it nokit)" |
 | limit.ci | CI runs the central cells and, for row cells, the routed block first, sequential cells with their Liberty arcs next, more cells only after these pass, and ends within this many minutes | minutes = 60 |  | tests/test_ci.py::test_ci_runs_in_the_statement_order_within_its_time | Statement of work, section "CI must run this check" |
@@ -103,3 +112,6 @@ For each check over several corners, pins or layers: one item just past the limi
 | planted.xor-layers | limit.xor | the layers Activ, GatPoly and Metal1 | a copy of a kit cell with a 1 nm shape added to, or cut from, one layer alone is not equal to it, while the unchanged copy is | tests/test_check.py::test_xor_one_layer_off_by_one_shape |
 | planted.pin-capacitance | limit.resimulation | the input pins, rise and fall, at the three corners | one pin's capacitance at one corner 5.5 % above and below the bench fails naming that pin and corner while the others pass; 4.5 % passes | tests/test_liberty_bench.py::test_pin_capacitance_one_pin_just_past_its_limit |
 | planted.block-sta | limit.block | the STA corners, setup and hold | one corner's worst setup or hold slack 1 ps below zero fails naming that corner and check while the rest pass; 1 ps above zero passes | tests/test_block.py::test_sta_one_corner_just_past_zero_slack |
+| planted.write-history | limit.write-history | the three corners | one table value of one corner 2.2 % below one history of the bench (relative term) or 1.2 ps below (absolute term) fails, naming that corner, entry and history, while the other corners pass; 1.8 % and 0.8 ps below, or above, pass | tests/test_liberty_bench.py::test_history_one_corner_just_past_its_limit |
+| planted.settled-constraints | limit.settled-constraints | the three re-judged points of a constraint table | one point set 1.1 % (relative term) or 1.1 ps (absolute term) above or below the boundary found with ten times the wait fails that point alone while the other two stand; 0.9 times stands | tests/test_liberty_bench.py::test_rejudging_one_table_just_past_its_limit |
+| planted.power-sum | limit.power-sum | the three cells at the three corners | one cell's OpenSTA energy at one corner 5.5 % above or below its ngspice energy fails naming that cell and corner while the others pass; 4.5 % passes | tests/test_power.py::test_planted_totals_past_the_gate_fail_naming_their_cell |

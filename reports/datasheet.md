@@ -1,9 +1,10 @@
 # Suhold datasheet
 
-Written by `python -m suhold char`; do not edit. Corners: typ = mos_tt, 1.2 V, 25 C; slow = mos_ss, 1.08 V, 125 C; fast = mos_ff, 1.32 V, -40 C. Figures at input slew 96.6 ps (20-80 %, linear ramp), load 10 fF, delays 50 % to 50 %, transitions 20-80 %. Setup, hold and the minimum GATE high pulse are interpolated at 96.6 ps in their tables (index 0.0186, 0.51636, 1.263, 2.5074 ns), as in the kit's; each table value is the passing side of a search whose last bracket is narrower than max(0.2 ps, 0.2 %), passing meaning Q within 10 % of its rail and the storage node (cell.toml storage_node) within 10 % of a rail, 3 ns after the last edge.
+Written by `python -m suhold char`; do not edit. Corners: typ = mos_tt, 1.2 V, 25 C; slow = mos_ss, 1.08 V, 125 C; fast = mos_ff, 1.32 V, -40 C. Figures at input slew 96.6 ps (20-80 %, linear ramp), load 10 fF, delays 50 % to 50 %, transitions 20-80 %. Setup, hold and the minimum GATE high pulse are interpolated at 96.6 ps in their tables (index 0.0186, 0.51636, 1.263, 2.5074 ns), as in the kit's; each table value is the passing side of a search whose last bracket is narrower than max(0.2 ps, 0.2 %), passing meaning Q within 10 % of its rail and the storage node (cell.toml storage_node) on the side of VDD/2 that holds Q's value, 300 ns after the last edge, or sooner where a cell's storage node leaks away within microseconds (su_dynlat_1: 3 ns; its cell.toml says why): a settled state, which the tests re-judge with ten times the wait. A GATE pulse counts only if it reaches the rail (its 50 %-50 % width at least the 0-100 % ramp of its slew).
+Write histories: every delay, transition and energy is the worse of two histories, the stored value settled (the run starts from the DC operating point: longer ago than the cell's slowest internal node needs, stated per cell) and just written (one period before: both input ramps, 3 ns and 20 ns per pF of load); each cell states both per arc.
 Project cells: ngspice on the Magic-extracted netlist (views/lib). Kit reference, same bench: ngspice on the kit's CDL netlist, NOT extracted (wiring adds 10-28 % to the kit's CK-Q: "Facts about the kit's tools", section "Magic extraction and netgen"). Kit Liberty: its tables interpolated at the same point.
-Internal energy: what VDD delivers from the input edge until the next event, less the static power over that time and, when Q rises, less load x VDD^2 (the load's switching energy, which a power tool adds itself), as the kit's tables count it.
-Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty, from .op; in hold the nodes a cell leaves floating (cell.toml hold_nodes) are clamped at the level they were written to and the clamps' power counted. Pin capacitance: the charge an input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).
+Internal energy, in the kit's split: an arc's energy is what VDD delivers from the input edge until the next event, less the static power over that time, less load x VDD^2 when Q rises (the load's switching energy, which a power tool adds itself), less the input pin's own energy for that edge (the largest it draws in the states where Q does not switch), which the pin's internal_power lists; a power tool adds the two.
+Leakage: mean over the states (D, GATE, Q) of the kit's dlhq_1 Liberty; transparent states at their DC operating point, hold states the worst VDD power of a transient from 1 us to 100 us of hold (or the retention time, where shorter) from the written state. Pin capacitance: the charge an input edge draws over its whole swing, divided by VDD, averaged over rise, fall and the other input's level (Miller charge included; it reads about 20 % above the kit Liberty on dlhq_1).
 
 ## su_dynlat_1
 
@@ -15,15 +16,15 @@ Plain dynamic latch: Q follows D while GATE = 1, holds on node S while GATE = 0
 | GATE->Q (CK-Q) rise (ps) | 135.2 | 199.4 | 96.2 | 203.7 | 304.1 | 140.4 | 211.0 | 315.2 | 144.5 |
 | GATE->Q (CK-Q) fall (ps) | 175.9 | 263.2 | 119.3 | 206.8 | 311.4 | 144.8 | 217.7 | 329.3 | 151.3 |
 | D->Q rise, transparent (ps) | 128.0 | 185.0 | 93.9 | 225.9 | 337.7 | 154.0 | 236.9 | 355.3 | 160.8 |
-| D->Q fall, transparent (ps) | 141.8 | 207.2 | 100.5 | 199.6 | 299.7 | 138.9 | 212.2 | 317.8 | 146.9 |
-| setup, D rising (ps) | 141.1 | 200.8 | 105.1 | 108.4 | 157.6 | 76.4 | 117.6 | 178.9 | 80.4 |
-| setup, D falling (ps) | 104.9 | 153.9 | 72.4 | 37.3 | 62.3 | 24.0 | 44.7 | 74.3 | 29.9 |
-| hold, D rising (ps) | -30.6 | -45.6 | -16.4 | -108.2 | -157.4 | -76.2 | -108.0 | -164.0 | -73.3 |
-| hold, D falling (ps) | 16.1 | 18.2 | 15.7 | -37.1 | -62.1 | -23.8 | -35.6 | -60.2 | -25.0 |
-| minimum GATE high pulse (ps) | 174.0 | 240.1 | 135.0 | 118.2 | 146.9 | 101.0 | 200.8 | 235.9 | 179.2 |
-| internal energy, GATE->Q rise (fJ) | 7.50 | 6.18 | 9.34 | 17.37 | 13.96 | 21.73 | 12.38 | 9.35 | 15.92 |
-| internal energy, GATE->Q fall (fJ) | 11.32 | 9.02 | 14.31 | 18.21 | 14.55 | 22.81 | 13.69 | 10.36 | 17.60 |
-| leakage, mean of states (pW) | 145 | 822 | 233 | 330 | 1680 | 638 | 369 | 1701 | 748 |
+| D->Q fall, transparent (ps) | 141.8 | 207.2 | 100.5 | 201.5 | 302.6 | 140.1 | 212.2 | 317.8 | 146.9 |
+| setup, D rising (ps) | 86.0 | 121.5 | 62.4 | 108.4 | 157.6 | 76.4 | 117.6 | 178.9 | 80.4 |
+| setup, D falling (ps) | 43.8 | 65.0 | 30.5 | 37.3 | 62.3 | 24.0 | 44.7 | 74.3 | 29.9 |
+| hold, D rising (ps) | -68.4 | -96.9 | -47.6 | -108.2 | -157.4 | -76.2 | -108.0 | -164.0 | -73.3 |
+| hold, D falling (ps) | -23.4 | -36.0 | -15.4 | -37.1 | -62.1 | -23.8 | -35.6 | -60.2 | -25.0 |
+| minimum GATE high pulse (ps) | 189.0 | 219.7 | 172.2 | 161.1 | 161.1 | 161.1 | 200.8 | 235.9 | 179.2 |
+| internal energy, GATE->Q rise (fJ) | 5.72 | 4.72 | 6.49 | 11.20 | 8.94 | 13.94 | 12.38 | 9.35 | 15.92 |
+| internal energy, GATE->Q fall (fJ) | 9.55 | 7.56 | 11.47 | 12.08 | 9.58 | 15.07 | 13.69 | 10.36 | 17.60 |
+| leakage, mean of states (pW) | 1355630 | 1116010 | 6193230 | 335 | 1681 | 645 | 369 | 1701 | 748 |
 | pin capacitance D (fF) | 3.07 | 2.97 | 3.19 | 2.80 | 2.65 | 2.95 | 2.28 | 2.13 | 2.47 |
 | pin capacitance GATE (fF) | 5.77 | 5.51 | 6.07 | 3.22 | 3.06 | 3.40 | 2.28 | 2.13 | 2.48 |
 
@@ -32,7 +33,33 @@ Sanity check of the bench on the kit netlist (CK-Q rise/fall ps; the kit referen
 - slow: this bench 304/311, kit reference figures 304/312
 - fast: this bench 140/145, kit reference figures none
 
-Hold-state leakage: su_dynlat_1 leaves S floating in hold; the hold states' leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which the node has drifted and the cell draws more (or has lost its state). Retention, by corner (written by `python -m suhold char`):
+Write histories at the datasheet point (delay ps; energy fJ as simulated, the input pin's share included); the Liberty keeps the worse:
+
+| corner | arc | settled | just written | spread |
+|---|---|---|---|---|
+| typ | D->Q fall | 141.8 ps, 10.44 fJ | 141.8 ps, 10.44 fJ | +0.0 % delay, -0.0 % energy |
+| typ | D->Q rise | 128.0 ps, 4.19 fJ | 128.0 ps, 4.19 fJ | +0.0 % delay, +0.0 % energy |
+| typ | GATE->Q fall | 175.9 ps, 11.32 fJ | 175.9 ps, 11.32 fJ | +0.0 % delay, -0.0 % energy |
+| typ | GATE->Q rise | 135.2 ps, 7.50 fJ | 135.2 ps, 7.50 fJ | +0.0 % delay, +0.0 % energy |
+| slow | D->Q fall | 207.2 ps, 8.39 fJ | 207.2 ps, 8.39 fJ | +0.0 % delay, +0.0 % energy |
+| slow | D->Q rise | 185.1 ps, 3.58 fJ | 185.1 ps, 3.58 fJ | +0.0 % delay, +0.0 % energy |
+| slow | GATE->Q fall | 263.2 ps, 9.02 fJ | 263.2 ps, 9.02 fJ | +0.0 % delay, +0.0 % energy |
+| slow | GATE->Q rise | 199.4 ps, 6.18 fJ | 199.4 ps, 6.18 fJ | +0.0 % delay, +0.0 % energy |
+| fast | D->Q fall | 100.5 ps, 13.12 fJ | 100.5 ps, 13.12 fJ | +0.0 % delay, +0.0 % energy |
+| fast | D->Q rise | 93.9 ps, 5.10 fJ | 93.9 ps, 5.10 fJ | +0.0 % delay, +0.0 % energy |
+| fast | GATE->Q fall | 119.3 ps, 14.31 fJ | 119.3 ps, 14.31 fJ | -0.0 % delay, +0.0 % energy |
+| fast | GATE->Q rise | 96.2 ps, 9.34 fJ | 96.2 ps, 9.34 fJ | +0.0 % delay, +0.0 % energy |
+
+Slowest internal node after a write (the last within 1 % of VDD of its DC level; `settled` is longer ago than this):
+
+- typ, writing 0: S after 228 ps
+- typ, writing 1: S after 193 ps
+- slow, writing 0: S after 333 ps
+- slow, writing 1: S after 286 ps
+- fast, writing 0: S after 160 ps
+- fast, writing 1: S after 143 ps
+
+Hold-state leakage: su_dynlat_1 leaves S floating in hold; as they drift the cell draws more, so the hold states' leakage (Liberty `when` with GATE low) is the worst over a hold of up to 100 us, or up to the retention time where that is shorter (after it the cell has lost its state). Retention, by corner (written by `python -m suhold char`):
 
 - typ: su_dynlat_1 retention at typ (mos_tt, 1.2 V, 25 C, pex netlist): 154 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 - slow: su_dynlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): 10.4 us (held 1, the worse; held 0: >1000 us). Conditions: S left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
@@ -157,18 +184,18 @@ Soft-error-hardened latch: Q follows D while GATE = 1, holds on PDH/NDH/DH while
 | figure | su_sehlat_1 typ | su_sehlat_1 slow | su_sehlat_1 fast | sg13g2_dlhq_1 typ, same bench | sg13g2_dlhq_1 slow, same bench | sg13g2_dlhq_1 fast, same bench | sg13g2_dlhq_1 typ, kit Liberty | sg13g2_dlhq_1 slow, kit Liberty | sg13g2_dlhq_1 fast, kit Liberty |
 |---|---|---|---|---|---|---|---|---|---|
 | area (um2) | 48.99 | 48.99 | 48.99 | 30.84 | 30.84 | 30.84 | 30.84 | 30.84 | 30.84 |
-| GATE->Q (CK-Q) rise (ps) | 293.2 | 498.6 | 177.7 | 203.7 | 304.1 | 140.4 | 211.0 | 315.2 | 144.5 |
+| GATE->Q (CK-Q) rise (ps) | 293.2 | 498.5 | 177.7 | 203.7 | 304.1 | 140.4 | 211.0 | 315.2 | 144.5 |
 | GATE->Q (CK-Q) fall (ps) | 311.7 | 547.9 | 178.5 | 206.8 | 311.4 | 144.8 | 217.7 | 329.3 | 151.3 |
-| D->Q rise, transparent (ps) | 322.5 | 549.0 | 194.4 | 225.9 | 337.7 | 154.0 | 236.9 | 355.3 | 160.8 |
-| D->Q fall, transparent (ps) | 309.9 | 529.6 | 183.5 | 199.6 | 299.7 | 138.9 | 212.2 | 317.8 | 146.9 |
-| setup, D rising (ps) | 184.7 | 323.0 | 124.0 | 108.4 | 157.6 | 76.4 | 117.6 | 178.9 | 80.4 |
-| setup, D falling (ps) | 166.8 | 283.2 | 106.9 | 37.3 | 62.3 | 24.0 | 44.7 | 74.3 | 29.9 |
-| hold, D rising (ps) | -157.9 | -214.8 | -116.4 | -108.2 | -157.4 | -76.2 | -108.0 | -164.0 | -73.3 |
-| hold, D falling (ps) | -143.1 | -227.9 | -96.2 | -37.1 | -62.1 | -23.8 | -35.6 | -60.2 | -25.0 |
-| minimum GATE high pulse (ps) | 237.7 | 382.6 | 146.2 | 118.2 | 146.9 | 101.0 | 200.8 | 235.9 | 179.2 |
-| internal energy, GATE->Q rise (fJ) | 11.36 | 9.33 | 15.07 | 17.37 | 13.96 | 21.73 | 12.38 | 9.35 | 15.92 |
-| internal energy, GATE->Q fall (fJ) | 7.03 | 5.77 | 9.24 | 18.21 | 14.55 | 22.81 | 13.69 | 10.36 | 17.60 |
-| leakage, mean of states (pW) | 593 | 3704 | 841 | 330 | 1680 | 638 | 369 | 1701 | 748 |
+| D->Q rise, transparent (ps) | 336.9 | 584.0 | 196.4 | 225.9 | 337.7 | 154.0 | 236.9 | 355.3 | 160.8 |
+| D->Q fall, transparent (ps) | 309.9 | 529.6 | 183.7 | 201.5 | 302.6 | 140.1 | 212.2 | 317.8 | 146.9 |
+| setup, D rising (ps) | 172.2 | 255.2 | 122.0 | 108.4 | 157.6 | 76.4 | 117.6 | 178.9 | 80.4 |
+| setup, D falling (ps) | 156.9 | 247.4 | 105.6 | 37.3 | 62.3 | 24.0 | 44.7 | 74.3 | 29.9 |
+| hold, D rising (ps) | -172.0 | -254.8 | -121.7 | -108.2 | -157.4 | -76.2 | -108.0 | -164.0 | -73.3 |
+| hold, D falling (ps) | -156.7 | -247.0 | -105.4 | -37.1 | -62.1 | -23.8 | -35.6 | -60.2 | -25.0 |
+| minimum GATE high pulse (ps) | 255.9 | 351.8 | 362.1 | 161.1 | 161.1 | 161.1 | 200.8 | 235.9 | 179.2 |
+| internal energy, GATE->Q rise (fJ) | 17.34 | 13.74 | 21.45 | 11.20 | 8.94 | 13.94 | 12.38 | 9.35 | 15.92 |
+| internal energy, GATE->Q fall (fJ) | 12.78 | 9.89 | 15.73 | 12.08 | 9.58 | 15.07 | 13.69 | 10.36 | 17.60 |
+| leakage, mean of states (pW) | 1474 | 6941 | 1428 | 335 | 1681 | 645 | 369 | 1701 | 748 |
 | pin capacitance D (fF) | 4.50 | 4.31 | 4.71 | 2.80 | 2.65 | 2.95 | 2.28 | 2.13 | 2.47 |
 | pin capacitance GATE (fF) | 21.66 | 20.68 | 22.71 | 3.22 | 3.06 | 3.40 | 2.28 | 2.13 | 2.48 |
 
@@ -177,7 +204,33 @@ Sanity check of the bench on the kit netlist (CK-Q rise/fall ps; the kit referen
 - slow: this bench 304/311, kit reference figures 304/312
 - fast: this bench 140/145, kit reference figures none
 
-Hold-state leakage: su_sehlat_1 leaves PDH, NDH floating in hold; the hold states' leakage (Liberty `when` with GATE low) is valid only up to the retention time, after which the node has drifted and the cell draws more (or has lost its state). Retention, by corner (written by `python -m suhold char`):
+Write histories at the datasheet point (delay ps; energy fJ as simulated, the input pin's share included); the Liberty keeps the worse:
+
+| corner | arc | settled | just written | spread |
+|---|---|---|---|---|
+| typ | D->Q fall | 303.5 ps, 26.92 fJ | 309.9 ps, 26.25 fJ | +2.1 % delay, -2.6 % energy |
+| typ | D->Q rise | 322.5 ps, 31.49 fJ | 336.9 ps, 30.25 fJ | +4.5 % delay, -4.1 % energy |
+| typ | GATE->Q fall | 310.6 ps, 6.80 fJ | 311.7 ps, 7.02 fJ | +0.4 % delay, +3.2 % energy |
+| typ | GATE->Q rise | 287.4 ps, 11.58 fJ | 293.2 ps, 11.21 fJ | +2.0 % delay, -3.3 % energy |
+| slow | D->Q fall | 501.6 ps, 21.63 fJ | 529.6 ps, 20.91 fJ | +5.6 % delay, -3.4 % energy |
+| slow | D->Q rise | 549.0 ps, 24.62 fJ | 584.0 ps, 23.77 fJ | +6.4 % delay, -3.6 % energy |
+| slow | GATE->Q fall | 544.6 ps, 5.63 fJ | 547.9 ps, 5.77 fJ | +0.6 % delay, +2.4 % energy |
+| slow | GATE->Q rise | 482.5 ps, 9.62 fJ | 498.5 ps, 9.17 fJ | +3.3 % delay, -4.9 % energy |
+| fast | D->Q fall | 183.7 ps, 34.15 fJ | 183.5 ps, 33.33 fJ | -0.1 % delay, -2.4 % energy |
+| fast | D->Q rise | 194.4 ps, 40.07 fJ | 196.4 ps, 38.76 fJ | +1.0 % delay, -3.4 % energy |
+| fast | GATE->Q fall | 178.2 ps, 9.12 fJ | 178.5 ps, 9.24 fJ | +0.2 % delay, +1.3 % energy |
+| fast | GATE->Q rise | 177.2 ps, 14.95 fJ | 177.7 ps, 14.93 fJ | +0.3 % delay, -0.2 % energy |
+
+Slowest internal node after a write (the last within 1 % of VDD of its DC level; `settled` is longer ago than this):
+
+- typ, writing 0: PS after 17 us
+- typ, writing 1: NS after 24 us
+- slow, writing 0: PDH after 1.26 us
+- slow, writing 1: NS after 39.9 us
+- fast, writing 0: PS after 5.06 us
+- fast, writing 1: NS after 5.48 us
+
+Hold-state leakage: su_sehlat_1 leaves PDH, NDH floating in hold; as they drift the cell draws more, so the hold states' leakage (Liberty `when` with GATE low) is the worst over a hold of up to 100 us, or up to the retention time where that is shorter (after it the cell has lost its state). Retention, by corner (written by `python -m suhold char`):
 
 - typ: su_sehlat_1 retention at typ (mos_tt, 1.2 V, 25 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.
 - slow: su_sehlat_1 retention at slow (mos_ss, 1.08 V, 125 C, pex netlist): >1000 us (held 0, the worse; held 1: >1000 us). Conditions: PDH or NDH left floating in hold (GATE at its hold level) with D at the opposite value; time from the hold edge until Q crosses VDD/2; simulated 1 ms, tmax 50 ns.

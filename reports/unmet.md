@@ -23,5 +23,8 @@ Every row of the specification (spec.toml, rendered in SPEC.md) that is not yet 
 | fault.slv2-drains-on-dh | in su_slv2_1, the N10/P11 drains moved onto DH (the proposed-I variant): LVS must fail | first | not built | needs su_slv2_1 (not built); no test tests/test_slv2.py::test_lvs_catches_n10_p11_drains_moved_onto_dh |
 | fault.esdff-d-si-swapped | D and SI swapped on su_esdff_1: the gate-level test must fail | first | not built | needs su_esdff_1 (not built); no test tests/test_esdff.py::test_gate_level_test_catches_d_and_si_swapped |
 | fault.pdh-tie-removed | the device tying PDH to VDD in hold removed: the hold-strike bench must fail | first | not built | needs su_sehmst_1 (not built); no test tests/test_sehmst.py::test_hold_strike_bench_catches_the_pdh_tie_removed |
+| limit.settled-constraints-dynamic | the constraint tables of a cell whose storage node floats in hold (su_dynlat_1) judged on a settled state: a write that leaves the node near its output inverter's threshold keeps Q between the rails while the node leaks, so the verdict moves with the wait (re-judged with ten times its 3 ns wait, points of su_dynlat_1's tables at every corner move by more than 1 % or 1 ps); a verdict that stands for such a node is still to be found | first | not built | no test named |
+| limit.kit-power-split | internal power in the kit's split (an arc's energy less the input pin's own, which the pin lists in every state): char's bench on sg13g2_dlhq_1's netlist reproduces the kit's internal_power tables within 5 % at three points per corner | first | not built | no test named |
+| limit.ci-two-cores | CI on a machine with two cores ends within this many minutes | first | not built | no test named |
 | limit.block | OpenROAD places and routes a block that uses every row cell; its merged GDS passes the kit's DRC and LVS, OpenSTA reads the Liberty files and finds no negative setup or hold slack at the corners named, and a gate-level simulation of the routed netlist matches the RTL | first | not built | needs su_sehmst_1 (not built); needs su_slv2_1 (not built); needs su_esdff_1 (not built) |
 | limit.ci | CI runs the central cells and, for row cells, the routed block first, sequential cells with their Liberty arcs next, more cells only after these pass, and ends within this many minutes | first | not built | no test tests/test_ci.py::test_ci_runs_in_the_statement_order_within_its_time |
