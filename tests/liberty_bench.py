@@ -308,6 +308,25 @@ def retention_levels(dut, corner, roles, held, times_us) -> list:
     return [got.get(f"q{k}") for k in range(len(times_us))]
 
 
+# ---- settling after a write ------------------------------------------------------------------
+
+def settling_offsets(dut, corner, roles, written, net, times_ns) -> list:
+    """How far (V) an internal net lies from its DC level in the transparent state that holds
+    `written`, at each time (ns) after D writes it there from the other transparent state's DC
+    point (D's edge at the datasheet slew at 1 ns)."""
+    vdd = corner.vdd
+    d, g = roles["data"], roles["enable"]
+    node = f"v(x1.{net.lower()})"
+    dc = run(deck(dut, corner, f"vd {d} 0 {written * vdd}\nvg {g} 0 {vdd}", f"op\nlet lv = {node}\nprint lv"))["lv"]
+    sources = source("d", d, 1 - written, [(1.0, ramp(bench.POINT_SLEW), written)], vdd) + "\n" + \
+        source("g", g, 1, [], vdd)
+    tmax = 0.02 * min(times_ns)
+    control = f"tran {tmax:g}n {1.0 + max(times_ns) + 1}n 0 {tmax:g}n\n" + "\n".join(
+        f"meas tran v{k} FIND {node} AT={1.0 + x}n" for k, x in enumerate(times_ns))
+    got = run(deck(dut, corner, sources, control))
+    return [abs(got[f"v{k}"] - dc) if f"v{k}" in got else None for k in range(len(times_ns))]
+
+
 # ---- the comparison ------------------------------------------------------------------------
 
 def most_different(a, b):

@@ -64,6 +64,52 @@ def test_retention_agrees_with_the_bench(name, corner):
         assert right == ([True] if t is None else [True, False]), (held, t, levels)
 
 
+# ---- the write-history and settling reports ---------------------------------------------------
+
+def _report(path, name, corner):
+    from suhold.char import read_tsv
+    return [r for r in read_tsv(path) if r["cell"] == name and r["corner"] == corner]
+
+
+@pytest.mark.parametrize("name, corner", CASES)
+def test_write_history_report_agrees_with_the_bench(name, corner):
+    """reports/write_history.tsv: each arc's delay and energy (as simulated) after each history
+    at the datasheet point, within the re-simulation gate of this bench's own run of that history
+    (the just-written one at this bench's spacing, a settling of microseconds apart)."""
+    from suhold.char import HISTORY
+    meta = get_cell(name).meta
+    cell = committed(corner).one("cell", name)
+    rows = _report(HISTORY, name, corner)
+    assert len(rows) == 4 * len(bench.HISTORIES), rows
+    bad = []
+    for pin in (meta["data"], meta["enable"]):
+        got = liberty_bench.arc(dut(name), spice.corner(corner), meta, liberty.timing_group(cell, "Q", pin),
+                                bench.POINT_SLEW, bench.POINT_LOAD)
+        for q_edge in ("rise", "fall"):
+            for r in [r for r in rows if r["arc"] == f"{pin}->Q {q_edge}"]:
+                for what, col, kind, scale in (("delay", "delay_ps", "time", 1e3), ("energy", "energy_fJ", "power", 1e3)):
+                    measured = got[(q_edge, what)].get(r["history"])
+                    if measured is None or not liberty.resimulated(float(r[col]) / scale, measured, kind):
+                        bad.append((r["arc"], r["history"], col, r[col], measured))
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("name, corner", CASES)
+def test_settling_report_agrees_with_the_bench(name, corner):
+    """reports/settling.tsv: after each write, the named slowest net still lies more than the
+    stated tolerance from its DC level at 0.95 times the stated time, and within it at 1.05
+    times, on this bench."""
+    from suhold.char import SETTLING
+    rows = _report(SETTLING, name, corner)
+    assert {r["written"] for r in rows} == {"0", "1"}, rows
+    tol = bench.SETTLE_TOL * spice.corner(corner).vdd
+    for r in rows:
+        t = float(r["settled_us"]) * 1e3
+        off = liberty_bench.settling_offsets(dut(name), spice.corner(corner), get_cell(name).meta,
+                                             int(r["written"]), r["slowest_net"], [0.95 * t, 1.05 * t])
+        assert off[0] is not None and off[1] is not None and off[0] > tol >= off[1], (r, off, tol)
+
+
 # ---- teeth: su_dynlat_1 at typ --------------------------------------------------------------
 
 NAME, CORNER = "su_dynlat_1", "typ"

@@ -77,7 +77,7 @@ Every cell also has VDD and VSS.
 | limit.resimulation | every Liberty entry type of a cell re-simulated by the tests' own bench lies within 5 % of its table, or 2 ps (an energy 0.5 fJ), whichever is larger | rel = 0.05; time_ps = 2.0; energy_fJ = 0.5 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty.py::test_resimulation_gate_just_past_its_limits<br>tests/test_liberty_bench.py::test_resimulation_one_corner_just_past_its_limit<br>tests/test_liberty_bench.py::test_pin_capacitance_one_pin_just_past_its_limit | Statement of work, section "CI must run this check" |
 | limit.verilog-delays | the Verilog view's delays and checks come from the Liberty files |  |  | tests/test_verilog_views.py::test_specify_values_are_the_liberty_values | Statement of work, section "CI must run this check" |
 | limit.char-cost | characterisation runs at most this many ngspice processes per cell and corner | processes = 150 |  | tests/test_liberty.py::test_cost_is_within_budget_and_as_reported | library standard (characterisation cost) |
-| limit.write-history | every delay, transition and energy of the Liberty is the worst over write histories: against each history the tests' bench takes on its own (the stored value settled since the DC point, and just written by a D edge one period of its own before), no table value lies below the bench's by more than 2 %, or 1 ps (an energy 0.1 fJ), whichever is larger | rel = 0.02; time_ps = 1.0; energy_fJ = 0.1 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty_bench.py::test_history_one_corner_just_past_its_limit<br>tests/test_liberty_bench.py::test_a_table_from_the_favourable_history_is_caught | library standard (write histories) |
+| limit.write-history | every delay, transition and energy of the Liberty is the worst over write histories: against each history the tests' bench takes on its own (the stored value settled since the DC point, and just written by a D edge one period of its own before), no table value lies below the bench's by more than 2 %, or 1 ps (an energy 0.1 fJ), whichever is larger | rel = 0.02; time_ps = 1.0; energy_fJ = 0.1 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty_bench.py::test_history_one_corner_just_past_its_limit<br>tests/test_liberty_bench.py::test_a_table_from_the_favourable_history_is_caught<br>tests/test_liberty_bench.py::test_write_history_report_agrees_with_the_bench<br>tests/test_liberty_bench.py::test_settling_report_agrees_with_the_bench | library standard (write histories) |
 | limit.settled-constraints | setup, hold and minimum pulse width are judged on a settled state: for each cell that restores its storage node, three points of each constraint table, re-judged with ten times the wait, lie within 1 % of the table or 1 ps, whichever is larger | rel = 0.01; time_ps = 1.0; wait_factor = 10 |  | tests/test_liberty_bench.py::test_constraints_stand_with_ten_times_the_wait<br>tests/test_liberty_bench.py::test_rejudging_one_table_just_past_its_limit | library standard (settled constraints) |
 | limit.settled-constraints-dynamic | the constraint tables of a cell whose storage node floats in hold (su_dynlat_1) judged on a settled state: a write that leaves the node near its output inverter's threshold keeps Q between the rails while the node leaks, so the verdict moves with the wait (re-judged with ten times its 3 ns wait, points of su_dynlat_1's tables at every corner move by more than 1 % or 1 ps); a verdict that stands for such a node is still to be found |  | su_dynlat_1 | none | library standard (settled constraints) |
 | limit.hold-leakage | a hold state's leakage is the worst VDD power over a hold of up to this long, or the retention time where shorter, by transient from the written state; the tests' bench reads every hold state at 1, 10 and 100 us within it | hold_us = 100 |  | tests/test_liberty_bench.py::test_every_entry_type_agrees_with_the_bench<br>tests/test_liberty.py::test_bench_settings_are_the_specification_values | library standard (hold leakage) |

@@ -4,9 +4,9 @@ What `python -m suhold char` spent per cell and corner: ngspice processes (at mo
 
 | cell | corner | ngspice processes | analyses | wall time (s) | cores |
 |---|---|---|---|---|---|
-| su_dynlat_1 | typ | 53 | 913 | 22 | 8 |
-| su_dynlat_1 | slow | 53 | 901 | 15 | 8 |
-| su_dynlat_1 | fast | 53 | 932 | 21 | 8 |
-| su_sehlat_1 | typ | 53 | 866 | 71 | 8 |
-| su_sehlat_1 | slow | 53 | 862 | 61 | 8 |
-| su_sehlat_1 | fast | 53 | 871 | 81 | 8 |
+| su_dynlat_1 | typ | 53 | 913 | 71 | 2 |
+| su_dynlat_1 | slow | 53 | 901 | 69 | 2 |
+| su_dynlat_1 | fast | 53 | 932 | 69 | 2 |
+| su_sehlat_1 | typ | 53 | 866 | 269 | 2 |
+| su_sehlat_1 | slow | 53 | 862 | 278 | 2 |
+| su_sehlat_1 | fast | 53 | 871 | 287 | 2 |
