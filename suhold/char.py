@@ -639,13 +639,17 @@ SETTLING = ROOT / "reports" / "settling.tsv"
 SETTLING_HEADER = "cell\tcorner\twritten\tslowest_net\tsettled_us\n"
 
 
-def replace_corner_rows(path, header, corner_name, rows):
-    """Replaces one corner's rows (the second column) of a TSV report, keeping the others, in
-    cell and corner order."""
-    old = [line.split("\t") for line in path.read_text().splitlines()[1:]] if path.exists() else []
-    keep = [r for r in old if r[1] != corner_name] + [[str(x) for x in r] for r in rows]
+def corner_rows(old, corner_name, new) -> list:
+    """A report's rows (cell, corner, ...) with one corner's replaced by new, in cell and corner
+    order."""
     order = {n: i for i, n in enumerate(spice.CORNERS)}
-    keep.sort(key=lambda r: (r[0], order[r[1]]))
+    return sorted([r for r in old if r[1] != corner_name] + list(new), key=lambda r: (r[0], order[r[1]]))
+
+
+def replace_corner_rows(path, header, corner_name, rows):
+    """Replaces one corner's rows of a TSV report (corner_rows())."""
+    old = [line.split("\t") for line in path.read_text().splitlines()[1:]] if path.exists() else []
+    keep = corner_rows(old, corner_name, [[str(x) for x in r] for r in rows])
     replace_file(path, header + "".join("\t".join(r) + "\n" for r in keep))
 
 
@@ -691,13 +695,11 @@ def read_cost() -> dict:
 
 
 def write_cost(corner_name, costs: dict):
-    """Replaces this corner's rows of reports/char_cost.md."""
-    rows = {k: v for k, v in read_cost().items() if k[1] != corner_name}
-    rows.update({(cell, corner_name): c for cell, c in costs.items()})
-    order = {n: i for i, n in enumerate(spice.CORNERS)}
-    text = COST_HEADER + "".join(f"| {cell} | {corner} | {c.processes} | {c.runs} | {c.seconds:.0f} | {c.cores} |\n"
-                                 for (cell, corner), c in sorted(rows.items(), key=lambda kv: (kv[0][0], order[kv[0][1]])))
-    replace_file(COST, text)
+    """Replaces this corner's rows of reports/char_cost.md (corner_rows())."""
+    rows = corner_rows([(cell, corner, c) for (cell, corner), c in read_cost().items()], corner_name,
+                       [(cell, corner_name, c) for cell, c in costs.items()])
+    replace_file(COST, COST_HEADER + "".join(f"| {cell} | {corner} | {c.processes} | {c.runs} | {c.seconds:.0f} | "
+                                             f"{c.cores} |\n" for cell, corner, c in rows))
 
 
 def char_command(args) -> int:

@@ -291,7 +291,8 @@ def datasheet_text():
            f"{bench.RAIL_MARGIN * 100:g} % of its rail and the storage node (cell.toml storage_node) on the side of "
            f"VDD/2 that holds Q's value, {bench.CON_SETTLE:g} ns after the last edge, or sooner where a cell's "
            "storage node leaks away within microseconds ("
-           + (", ".join(f"{c.name}: {bench.constraint_wait(c.meta):g} ns" for c in cells if "constraint_wait_ns" in c.meta)
+           + (", ".join(f"{c.name}: {bench.constraint_wait(c.meta):g} ns" for c in cells
+                        if bench.constraint_wait(c.meta) != bench.CON_SETTLE)
               or "none") + "; its cell.toml says why): a settled "
            "state, which the tests re-judge with ten times the wait. A GATE pulse counts only if it reaches the rail "
            "(its 50 %-50 % width at least the 0-100 % ramp of its slew).",

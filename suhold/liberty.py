@@ -143,9 +143,10 @@ def power_group(cell: Group, pin, related) -> Group:
 
 
 def pin_energy(passive: dict, pin, edge):
-    """An input pin's own energy of an edge, as its unconditional internal_power lists it: the
-    largest of the edge's energies ({(pin, edge, state): pJ or [pJ per slew]}) over the states
-    in which it leaves the output alone (the kit's rule)."""
+    """An input pin's own energy of an edge, as the pin lists it for the states in which the edge
+    switches the output (and the arc leaves it out): the largest of the edge's energies
+    ({(pin, edge, state): pJ or [pJ per slew]}) over the states in which it leaves the output
+    alone (the kit's rule)."""
     return np.max([e for (p, ed, _), e in passive.items() if p == pin and ed == edge], axis=0)
 
 
@@ -245,11 +246,15 @@ def figures(lib: Group) -> dict:
     return out
 
 
+def allowance(y, kind, rel, time_floor, energy_floor) -> float:
+    """How far a figure may lie from y: rel of y, or the floor of its kind ('time' ns, 'power'
+    pJ), whichever is larger; other kinds are relative only."""
+    return max(rel * abs(y), {"time": time_floor, "power": energy_floor}.get(kind, 0.0))
+
+
 def within(x, y, kind, rel, time_floor, energy_floor) -> bool:
-    """x agrees with y: within rel of y, or within the floor of its kind ('time' ns,
-    'power' pJ), whichever is larger; other kinds are relative only."""
-    floor = {"time": time_floor, "power": energy_floor}.get(kind, 0.0)
-    return abs(x - y) <= max(rel * abs(y), floor)
+    """x agrees with y within allowance()."""
+    return abs(x - y) <= allowance(y, kind, rel, time_floor, energy_floor)
 
 
 def regenerated(x, y, kind) -> bool:
@@ -265,8 +270,7 @@ def resimulated(table, measured, kind) -> bool:
 def not_optimistic(table, measured, kind) -> bool:
     """The write-history gate: a Liberty figure not below one history's by more than its
     relative limit or floor ('time' ns, 'power' pJ), whichever is larger."""
-    floor = {"time": bench.HISTORY_TIME, "power": bench.HISTORY_ENERGY}.get(kind, 0.0)
-    return table >= measured - max(bench.HISTORY_REL * abs(measured), floor)
+    return table >= measured - allowance(measured, kind, bench.HISTORY_REL, bench.HISTORY_TIME, bench.HISTORY_ENERGY)
 
 
 def compare(committed: Group, fresh: Group) -> list:
